@@ -1,0 +1,66 @@
+# config/slice.tcl: the template that every knurl cell and the register slice share
+# (architecture, section 3). knurl states these numbers; they are not the kit's
+# standard-cell template, and no knurl cell carries areaid.sc, so the full rules hold.
+# The painter (knurl/paint.tcl) and the dict validator read every number from here;
+# nothing else hard-codes them. All lengths in um.
+
+namespace eval knurl::slice {
+    # Row cells sit on the sky130hd site so that a block can place them beside kit cells.
+    variable site_name      unithd
+    variable site_w_um      0.46
+    variable site_h_um      2.72
+    variable bit_h_um       2.72
+
+    # Supply rails: met1, 0.48 um wide, centred on y = 0 (VGND) and y = 2.72 (VPWR);
+    # li1 rails under them, full width, as the kit's cells; rail contacts (mcon, and
+    # licon on taps) on the 0.46 um grid at x = 0.23 + k * 0.46, or abutment fails ct.2/mcon.2.
+    variable rail_w_um          0.48
+    variable li_rail_lo_um      {-0.085 0.085}
+    variable li_rail_hi_um      {2.635 2.805}
+    variable rail_contact_pitch_um  0.46
+    variable rail_contact_x0_um     0.23
+
+    # n-well, equal to the kit cells' so the well is continuous at abutment.
+    variable nwell_um       {1.305 2.91}
+
+    # Implant bands across the whole width: the kit's inv_1, dfxtp_1 and fill_1 have
+    # these (read from the kit's GDS); implants that stop short fail nsdm.1/psdm.1 at abutment.
+    variable nsdm_um        {-0.19 1.015}
+    variable psdm_um        {1.355 2.91}
+
+    # The kit cells' hvtp band, which meets our side edges at every abutment: our
+    # pfet_01v8 and lvtn shapes keep the hvtp and lvtn rules' distances from a side edge.
+    variable kit_hvtp_um    {1.25 2.72}
+    variable edge_keepout_um 0.70
+
+    # Diffusion rows (the widest finger that fits the row follows from these).
+    variable ndiff_um       {0.235 0.885}
+    variable pdiff_um       {1.485 2.465}
+
+    # Vertical met2 tracks of the slice: pitch 0.46 um, offset 0.23 um. Shared lines
+    # CLK, RESTORE, PRE_N, and eight separate ERR0..ERR7 to the restore generator
+    # (ERROR outputs are static drivers and are never joined).
+    variable met2_pitch_um  0.46
+    variable met2_offset_um 0.23
+    variable slice_tracks   {CLK RESTORE PRE_N ERR0 ERR1 ERR2 ERR3 ERR4 ERR5 ERR6 ERR7}
+
+    # Knurl's own well tap, one per bit in the slice (row cells are tapless).
+    variable tap_cell       knurl_tap_1
+
+    # Device limits of the full rules (no areaid.sc): least W and L, and the least L of
+    # any pfet_01v8_lvt.
+    variable w_min_um       0.42
+    variable l_min_um       0.15
+    variable l_min_pfet_lvt_um 0.35
+
+    # The widest single finger that the row holds, by device polarity.
+    proc finger_max_um {polarity} {
+        variable ndiff_um
+        variable pdiff_um
+        switch -- $polarity {
+            n { return [format %.3f [expr {[lindex $ndiff_um 1] - [lindex $ndiff_um 0]}]] }
+            p { return [format %.3f [expr {[lindex $pdiff_um 1] - [lindex $pdiff_um 0]}]] }
+            default { error "knurl::slice::finger_max_um: polarity must be n or p, not '$polarity'" }
+        }
+    }
+}
