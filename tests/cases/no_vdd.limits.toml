@@ -1,0 +1,11 @@
+# tests/cases/no_vdd.limits.toml: the ss [[corner]] has no vdd.
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 25
+
+[[corner]]
+name = "ss"
+process = "ss"
+temp = 100

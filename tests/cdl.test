@@ -1,0 +1,56 @@
+# tests/cdl.test: knurl::cdl writes the CDL of a sizing dict: the inverter against its
+# hand-written CDL (tests/cases/inv.cdl), fingers as m=, numbers printed plainly.
+source [file join [file dirname [info script]] common.tcl]
+package require knurl::cdl
+
+set inv [knurl::dict::load [file join $cases inv.dict.tcl]]
+
+proc read_text {path} {
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    return $text
+}
+
+test cdl-1 {the inverter's CDL equals the hand-written one} -body {
+    string equal [knurl::cdl::text $inv] [read_text [file join $cases inv.cdl]]
+} -result 1
+test cdl-2 {write puts the same text in the file} -setup {
+    set dir [makeDirectory cdl_out]
+} -body {
+    set path [knurl::cdl::write $inv [file join $dir inv.cdl]]
+    list [string equal [read_text $path] [read_text [file join $cases inv.cdl]]] \
+         [glob -nocomplain -directory $dir -tails *]
+} -cleanup {
+    removeDirectory cdl_out
+} -result {1 inv.cdl}
+test cdl-3 {nf > 1 adds m=nf, w stays per finger} -body {
+    set sizing $inv
+    dict set sizing devices MN nf 2
+    lsearch -inline [split [knurl::cdl::text $sizing] \n] XMN*
+} -result {XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 m=2}
+test cdl-4 {numbers are printed plainly} -body {
+    set sizing $inv
+    dict set sizing devices MN w 4.2e-1
+    dict set sizing devices MN l 0.150
+    dict set sizing devices MP w 0.98
+    lsearch -all -inline [split [knurl::cdl::text $sizing] \n] X*
+} -result {{XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15} {XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15}}
+test cdl-5 {ports keep the dict's order} -body {
+    set sizing $inv
+    dict set sizing ports {VNB VPB VGND VPWR Y A}
+    lindex [split [knurl::cdl::text $sizing] \n] 1
+} -result {.subckt inv VNB VPB VGND VPWR Y A}
+test cdl-6 {an invalid dict writes no CDL} -setup {
+    set dir [makeDirectory cdl_bad]
+} -body {
+    set sizing $inv
+    dict set sizing devices MN w 0.41
+    list [catch {knurl::cdl::write $sizing [file join $dir inv.cdl]} message] \
+         [string match "*device MN: W 0.41 um is below 0.42 um*" $message] \
+         [glob -nocomplain -directory $dir *]
+} -cleanup {
+    removeDirectory cdl_bad
+} -result {1 1 {}}
+
+cleanupTests
