@@ -33,9 +33,15 @@ namespace eval knurl::slice {
     variable kit_hvtp_um    {1.25 2.72}
     variable edge_keepout_um 0.70
 
-    # Diffusion rows (the widest finger that fits the row follows from these).
-    variable ndiff_um       {0.235 0.885}
-    variable pdiff_um       {1.485 2.465}
+    # Diffusion rows (the widest finger that fits the row follows from these). Each row
+    # keeps its threshold implant 0.19 um (half of lvtn.2 / hvtp.2, 0.38 um) from the
+    # cell's top or bottom edge, so that a cell mirrored across a shared rail meets its
+    # own lvtn and hvtp no closer than the rule: the implant grows 0.18 um past the
+    # gate, so ndiff starts 0.375 um above y = 0 and pdiff ends 0.37 um below y = 2.72.
+    # ndiff ends 0.34 um below the n-well (difftap.9) and 0.13 um inside the nsdm band;
+    # pdiff starts 0.18 um inside the n-well (difftap.8).
+    variable ndiff_um       {0.375 0.885}
+    variable pdiff_um       {1.485 2.35}
 
     # Vertical met2 tracks of the slice: pitch 0.46 um, offset 0.23 um. Shared lines
     # CLK, RESTORE, PRE_N, and eight separate ERR0..ERR7 to the restore generator

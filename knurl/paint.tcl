@@ -1,0 +1,623 @@
+# knurl/paint.tcl: draws a knurl row cell from its sizing dict (architecture, section 6).
+#
+# Two halves. The planner (pure Tcl, no Magic) turns the dict and the cell's stack order
+# into shapes: it places each stack of series devices in its own columns (n stacks and
+# p stacks never share an x, so every terminal owns one column), gives every contacted
+# node and every gate a vertical li1 stub, and routes each net on one horizontal row of
+# met1 or met2 (left-edge assignment over the rows of the slice file). The emitter runs
+# inside Magic and paints those shapes, labels, ports and the LEF properties.
+#
+# A first layout is clean, not compact: one stack after another along x.
+#
+# Units: the planner works in um; the emitter converts to Magic's internal units
+# (0.005 um, magscale 1 2), so every coordinate is snapped to the 5 nm grid.
+
+package require Tcl 8.6
+
+namespace eval knurl::paint {
+    # Geometry of the drawing style, from the kit's rules (full rules, no areaid.sc).
+    # Every number here follows from a rule named beside it; the template (rows, rails,
+    # wells, implants) comes from config/slice.tcl.
+    variable licon_um        0.17   ;# licon.1
+    variable mcon_um         0.17   ;# ct.1
+    variable via1_um         0.15   ;# via.1a
+    variable col_pitch_um    0.34   ;# li1 0.17 wide at 0.17 spacing (li.1, li.3)
+    variable licon_gate_um   0.055  ;# licon.11: licon on diff to gate
+    variable diff_end_um     0.145  ;# node centre to diffusion end: licon/2 + 0.06 (licon.5c)
+    variable diff_gap_um     0.27   ;# difftap.3
+    variable endcap_um       0.13   ;# poly.8: poly past diffusion
+    variable li_encl_um      0.08   ;# li.5: li1 past licon, one direction
+    variable pad_y_um        1.16   ;# centre of every gate's poly contact, between the diffusion rows
+    variable pad_w_um        0.27   ;# licon 0.17 + 2 x 0.05 (licon.8)
+    variable pad_h_um        0.33   ;# licon 0.17 + 2 x 0.08 (licon.8a)
+    variable row_h_um        0.26   ;# a routing row: via1 0.15 + 2 x 0.055 (via.4a, m2 enclosure)
+    variable rows_y_um       {0.52 0.92 1.32 1.72 2.12}  ;# met1 rows between the rails, 0.40 pitch
+    variable pad_half_um     0.16   ;# half a row pad along x: via1 0.15/2 + 0.085 (via.5a)
+    variable m1_space_um     0.14   ;# met1.2
+    variable m2_space_um     0.14   ;# met2.2
+    variable seg_min_um      0.46   ;# least segment length, for met1.6 / met2.6 area
+    variable stack_gap_same  2      ;# columns between stacks of one device type
+    variable stack_gap_vt    3      ;# columns between stacks of different threshold implants
+}
+
+# --- small helpers -------------------------------------------------------------------
+
+proc knurl::paint::on_grid {x} {
+    # Snap to the 5 nm manufacturing grid.
+    return [expr {round($x * 200.0) / 200.0}]
+}
+
+proc knurl::paint::polarity {type} {
+    switch -glob -- $type {
+        nfet_* { return n }
+        pfet_* { return p }
+        default { error "knurl::paint: unknown device type '$type'" }
+    }
+}
+
+# Magic's device type for a kit device (sky130A.tech 'types' section).
+proc knurl::paint::magic_type {type} {
+    switch -- $type {
+        nfet_01v8     { return nfet }
+        nfet_01v8_lvt { return nfetlvt }
+        pfet_01v8     { return pfet }
+        pfet_01v8_hvt { return pfethvt }
+        pfet_01v8_lvt { return pfetlvt }
+        default { error "knurl::paint: no Magic device type for '$type'" }
+    }
+}
+
+# Distance from a node column to the centre of an adjacent gate of length l_um.
+proc knurl::paint::node_gate_um {l_um} {
+    variable col_pitch_um
+    variable licon_um
+    variable licon_gate_um
+    set need [expr {$licon_um / 2.0 + $licon_gate_um + $l_um / 2.0}]
+    return [on_grid [expr {max($col_pitch_um, $need)}]]
+}
+
+# --- the planner -----------------------------------------------------------------------
+
+# Orient a chain of devices: returns a list of {dev left_net right_net nf} in order,
+# where consecutive devices share a diffusion node. A device with nf fingers alternates
+# its source and drain: its right node is the left one when nf is even.
+proc knurl::paint::orient_chain {devs chain} {
+    set out {}
+    set prev_right ""
+    set n [llength $chain]
+    for {set i 0} {$i < $n} {incr i} {
+        set name [lindex $chain $i]
+        if {![dict exists $devs $name]} {
+            error "knurl::paint: stack names device '$name', which the dict does not hold"
+        }
+        set dv [dict get $devs $name]
+        set a [dict get $dv s]
+        set b [dict get $dv d]
+        set nf [dict get $dv nf]
+        set options [list [list $a $b] [list $b $a]]
+        set picked ""
+        foreach o $options {
+            lassign $o left right0
+            set right [expr {$nf % 2 == 0 ? $left : $right0}]
+            if {$prev_right ne "" && $left ne $prev_right} continue
+            if {$i + 1 < $n} {
+                set nx [dict get $devs [lindex $chain [expr {$i + 1}]]]
+                if {$right ne [dict get $nx s] && $right ne [dict get $nx d]} continue
+            }
+            set picked [list $name $left $right $nf]
+            break
+        }
+        if {$picked eq ""} {
+            error "knurl::paint: stack {$chain}: device '$name' shares no diffusion node with its neighbour"
+        }
+        lappend out $picked
+        set prev_right [lindex $picked 2]
+    }
+    return $out
+}
+
+# Count the terminals of every net (d g s of every device, and the ports).
+proc knurl::paint::net_uses {sizing} {
+    set uses [dict create]
+    dict for {name dv} [dict get $sizing devices] {
+        foreach t {d g s} {
+            dict lappend uses [dict get $dv $t] "$name.$t"
+        }
+    }
+    return $uses
+}
+
+# Place the stacks. Returns a dict:
+#   columns: list of {x kind net polarity stack} for every stub column (kind node|gate)
+#   diff:    list of {polarity x1 x2 w type}
+#   gates:   list of {x l w polarity type dev}
+#   width:   cell width in um (whole sites)
+proc knurl::paint::place {sizing stacks} {
+    variable col_pitch_um
+    variable diff_end_um
+    variable stack_gap_same
+    variable stack_gap_vt
+    set devs [dict get $sizing devices]
+    set ports [dict get $sizing ports]
+    set probes [expr {[dict exists $sizing probes] ? [dict get $sizing probes] : {}}]
+    set uses [net_uses $sizing]
+    set keep [expr {$knurl::slice::edge_keepout_um + $diff_end_um}]
+    set x [on_grid [expr {ceil(($keep) / $col_pitch_um) * $col_pitch_um}]]
+
+    # Every device must be drawn exactly once.
+    set seen [dict create]
+    foreach st $stacks {
+        foreach name $st {
+            if {[dict exists $seen $name]} { error "knurl::paint: device '$name' is in two stacks" }
+            dict set seen $name 1
+        }
+    }
+    foreach name [dict keys $devs] {
+        if {![dict exists $seen $name]} { error "knurl::paint: device '$name' is in no stack" }
+    }
+
+    set columns {}
+    set diff {}
+    set gates {}
+    set prev_type ""
+    set first 1
+    foreach st $stacks {
+        set chain [orient_chain $devs $st]
+        set type [dict get $devs [lindex $st 0] type]
+        foreach name $st {
+            if {[dict get $devs $name type] ne $type} {
+                error "knurl::paint: stack {$st} mixes device types; one stack holds one type"
+            }
+        }
+        set pol [polarity $type]
+        if {!$first} {
+            set gap [expr {$type eq $prev_type ? $stack_gap_same : $stack_gap_vt}]
+            set x [on_grid [expr {$x + $gap * $col_pitch_um}]]
+        }
+        set first 0
+        set prev_type $type
+        # Walk the chain: node, gate, node, gate, ..., node.
+        set i 0
+        set nchain [llength $chain]
+        set left_net [lindex $chain 0 1]
+        set node_x $x
+        lappend columns [list $node_x node $left_net $pol $st]
+        foreach link $chain {
+            lassign $link name left right nf
+            set dv [dict get $devs $name]
+            set l [dict get $dv l]
+            set w [dict get $dv w]
+            set step [node_gate_um $l]
+            set cur $left
+            for {set f 0} {$f < $nf} {incr f} {
+                set gx [on_grid [expr {$node_x + $step}]]
+                set nx [on_grid [expr {$gx + $step}]]
+                set other [expr {$cur eq [dict get $dv s] ? [dict get $dv d] : [dict get $dv s]}]
+                lappend gates [list $gx $l $w $pol $type $name]
+                lappend columns [list $gx gate [dict get $dv g] $pol $st]
+                lappend diff [list $pol [on_grid [expr {$node_x - $diff_end_um}]] \
+                                  [on_grid [expr {$nx + $diff_end_um}]] $w $type]
+                lappend columns [list $nx node $other $pol $st]
+                set node_x $nx
+                set cur $other
+            }
+        }
+        set x $node_x
+    }
+    # Drop node columns that need no contact: an inner series node used by just the
+    # two devices beside it, never a port or a probe. Every other node is contacted.
+    set node_count [dict create]
+    foreach c $columns {
+        if {[lindex $c 1] eq "node"} { dict incr node_count [lindex $c 2] }
+    }
+    set kept {}
+    set ncol [llength $columns]
+    for {set i 0} {$i < $ncol} {incr i} {
+        set c [lindex $columns $i]
+        lassign $c cx kind net pol st
+        if {$kind eq "node" && $i > 0 && $i < $ncol - 1} {
+            set prev [lindex $columns [expr {$i - 1}]]
+            set next [lindex $columns [expr {$i + 1}]]
+            set inner [expr {[lindex $prev 1] eq "gate" && [lindex $next 1] eq "gate"
+                             && [lindex $prev 4] eq $st && [lindex $next 4] eq $st}]
+            if {$inner && [dict get $node_count $net] == 1
+                && [net_is_inner $uses $net $ports $probes]} continue
+        }
+        lappend kept $c
+    }
+    set right_edge [expr {$x + $diff_end_um + $knurl::slice::edge_keepout_um}]
+    set site $knurl::slice::site_w_um
+    set width [on_grid [expr {ceil($right_edge / $site - 1e-9) * $site}]]
+    return [dict create columns $kept diff $diff gates $gates width $width]
+}
+
+# An inner node: not a port or probe, and used by exactly two source/drain terminals.
+proc knurl::paint::net_is_inner {uses net ports probes} {
+    if {$net in $ports || $net in $probes} { return 0 }
+    set u [dict get $uses $net]
+    if {[llength $u] != 2} { return 0 }
+    foreach t $u {
+        if {[string match *.g $t]} { return 0 }
+    }
+    return 1
+}
+
+# Route: every net that is not a rail gets one horizontal segment on a met1 or met2 row.
+# Returns a dict net -> {layer row_index x1 x2 cols}. Fails, naming the nets, when the
+# rows cannot hold them all.
+proc knurl::paint::route {placed ports} {
+    variable rows_y_um
+    variable pad_half_um
+    variable m1_space_um
+    variable m2_space_um
+    variable seg_min_um
+    set width [dict get $placed width]
+    # Terminal columns of every net.
+    set cols [dict create]
+    foreach c [dict get $placed columns] {
+        lassign $c x kind net pol
+        if {$net in {VGND VPWR}} {
+            if {$kind eq "gate"} { error "knurl::paint: a gate on rail net $net is not drawn by this painter" }
+            if {($net eq "VGND" && $pol ne "n") || ($net eq "VPWR" && $pol ne "p")} {
+                error "knurl::paint: a $pol diffusion node on $net is not drawn by this painter"
+            }
+            continue
+        }
+        dict lappend cols $net $x
+    }
+    # Interval occupancy per layer and row: list of {x1 x2 net}.
+    set occ [dict create]
+    set nrows [llength $rows_y_um]
+    foreach layer {met1 met2} {
+        for {set r 0} {$r < $nrows} {incr r} { dict set occ $layer/$r {} }
+    }
+    # Order: ports first (they want met1 for pin access), then longer spans first.
+    set order {}
+    dict for {net xs} $cols {
+        set span [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
+        set isport [expr {$net in $ports ? 0 : 1}]
+        lappend order [list $isport [expr {-$span}] $net]
+    }
+    set order [lsort -index 1 -real [lsort -index 2 $order]]
+    set order [lsort -index 0 -integer $order]
+    set result [dict create]
+    foreach o $order {
+        set net [lindex $o 2]
+        set xs [lsort -real [dict get $cols $net]]
+        set x1 [on_grid [expr {[lindex $xs 0] - $pad_half_um}]]
+        set x2 [on_grid [expr {[lindex $xs end] + $pad_half_um}]]
+        if {$x2 - $x1 < $seg_min_um} {
+            set mid [expr {($x1 + $x2) / 2.0}]
+            set x1 [on_grid [expr {$mid - $seg_min_um / 2.0}]]
+            set x2 [on_grid [expr {$mid + $seg_min_um / 2.0}]]
+        }
+        set placed_net 0
+        # A port stays on met1: its LEF pin is the whole segment, and the block's router
+        # reaches met1 pins from met1 or met2.
+        set layers [expr {$net in $ports ? {met1} : {met1 met2}}]
+        foreach layer $layers {
+            for {set r 0} {$r < $nrows && !$placed_net} {incr r} {
+                if {![fits [dict get $occ $layer/$r] $x1 $x2 $m1_space_um]} continue
+                if {$layer eq "met2"} {
+                    # Every column needs a met1 pad on the same row for its via1.
+                    set ok 1
+                    foreach x $xs {
+                        if {![fits [dict get $occ met1/$r] [expr {$x - $pad_half_um}] \
+                                  [expr {$x + $pad_half_um}] $m1_space_um]} { set ok 0; break }
+                    }
+                    if {!$ok} continue
+                    foreach x $xs {
+                        dict lappend occ met1/$r [list [expr {$x - $pad_half_um}] [expr {$x + $pad_half_um}] $net]
+                    }
+                }
+                dict lappend occ $layer/$r [list $x1 $x2 $net]
+                dict set result $net [list $layer $r $x1 $x2 $xs]
+                set placed_net 1
+            }
+            if {$placed_net} break
+        }
+        if {!$placed_net} {
+            error "knurl::paint: no row holds net '$net' (x [format %.2f $x1] to [format %.2f $x2] um); reorder the stacks. Rows: [occupancy_text $occ]"
+        }
+    }
+    return $result
+}
+
+proc knurl::paint::fits {intervals x1 x2 space} {
+    foreach iv $intervals {
+        lassign $iv a b
+        if {$x1 < $b + $space - 1e-9 && $a < $x2 + $space - 1e-9} { return 0 }
+    }
+    return 1
+}
+
+proc knurl::paint::occupancy_text {occ} {
+    set out {}
+    dict for {key ivs} $occ {
+        set nets {}
+        foreach iv $ivs { lappend nets [lindex $iv 2] }
+        lappend out "$key: [lsort -unique $nets]"
+    }
+    return [join $out "; "]
+}
+
+# Build the full list of shapes: {layer x1 y1 x2 y2} in um, plus labels
+# {layer x1 y1 x2 y2 text port_index}. The shapes use Magic's layer names.
+proc knurl::paint::shapes {sizing placed routes} {
+    variable licon_um
+    variable mcon_um
+    variable via1_um
+    variable li_encl_um
+    variable endcap_um
+    variable pad_y_um
+    variable pad_w_um
+    variable pad_h_um
+    variable row_h_um
+    variable rows_y_um
+    variable pad_half_um
+    set W [dict get $placed width]
+    set H $knurl::slice::site_h_um
+    lassign $knurl::slice::ndiff_um nb nt_max
+    lassign $knurl::slice::pdiff_um pb_min pt
+    set s {}
+    set labels {}
+    # Rails: met1 0.48 um wide on y = 0 and y = H; li1 under them; mcon on the 0.46 grid.
+    set rh [expr {$knurl::slice::rail_w_um / 2.0}]
+    lappend s [list metal1 0 [expr {-$rh}] $W $rh]
+    lappend s [list metal1 0 [expr {$H - $rh}] $W [expr {$H + $rh}]]
+    lassign $knurl::slice::li_rail_lo_um a b
+    lappend s [list locali 0 $a $W $b]
+    lassign $knurl::slice::li_rail_hi_um a b
+    lappend s [list locali 0 $a $W $b]
+    set pitch $knurl::slice::rail_contact_pitch_um
+    for {set cx $knurl::slice::rail_contact_x0_um} {$cx < $W} {set cx [expr {$cx + $pitch}]} {
+        set h [expr {$mcon_um / 2.0}]
+        lappend s [list mcon [expr {$cx - $h}] [expr {-$h}] [expr {$cx + $h}] $h]
+        lappend s [list mcon [expr {$cx - $h}] [expr {$H - $h}] [expr {$cx + $h}] [expr {$H + $h}]]
+    }
+    # Wells: nwell as the template, beyond the side edges as the kit cells' (0.19 um).
+    lassign $knurl::slice::nwell_um wy1 wy2
+    lappend s [list nwell -0.19 $wy1 [expr {$W + 0.19}] $wy2]
+    # Diffusion: each device's rectangle, from the bottom of its row.
+    foreach d [dict get $placed diff] {
+        lassign $d pol x1 x2 w type
+        if {$pol eq "n"} {
+            lappend s [list ndiff $x1 $nb $x2 [expr {$nb + $w}]]
+        } else {
+            lappend s [list pdiff $x1 $pb_min $x2 [expr {$pb_min + $w}]]
+        }
+    }
+    # Gates: poly from the far endcap through the channel to the pad; the channel
+    # painted with the device's Magic type; a poly contact at pad_y.
+    set ph [expr {$pad_h_um / 2.0}]
+    foreach g [dict get $placed gates] {
+        lassign $g gx l w pol type dev
+        set hl [expr {$l / 2.0}]
+        if {$pol eq "n"} {
+            set y1 [expr {$nb - $endcap_um}]
+            set y2 [expr {$pad_y_um + $ph}]
+            set cy1 $nb
+            set cy2 [expr {$nb + $w}]
+        } else {
+            set y1 [expr {$pad_y_um - $ph}]
+            set y2 [expr {$pb_min + $w + $endcap_um}]
+            set cy1 $pb_min
+            set cy2 [expr {$pb_min + $w}]
+        }
+        lappend s [list poly [expr {$gx - $hl}] $y1 [expr {$gx + $hl}] $y2]
+        set pw [expr {max($pad_w_um, $l) / 2.0}]
+        lappend s [list poly [expr {$gx - $pw}] [expr {$pad_y_um - $ph}] [expr {$gx + $pw}] [expr {$pad_y_um + $ph}]]
+        lappend s [list [magic_type $type] [expr {$gx - $hl}] $cy1 [expr {$gx + $hl}] $cy2]
+        set ch [expr {$licon_um / 2.0}]
+        lappend s [list polycont [expr {$gx - $ch}] [expr {$pad_y_um - $ch}] [expr {$gx + $ch}] [expr {$pad_y_um + $ch}]]
+    }
+    # Node contacts: the diffusion height at that column is the widest device beside it.
+    set node_h [dict create]
+    foreach d [dict get $placed diff] {
+        lassign $d pol x1 x2 w
+        foreach c [dict get $placed columns] {
+            lassign $c cx kind net cpol
+            if {$kind ne "node" || $cpol ne $pol} continue
+            if {$cx > $x1 && $cx < $x2} {
+                set key [format %.3f $cx]
+                if {![dict exists $node_h $key] || [dict get $node_h $key] < $w} { dict set node_h $key $w }
+            }
+        }
+    }
+    set ch [expr {$licon_um / 2.0}]
+    # A stub reaches down/up to these bounds from a contact that is not a rail's.
+    set li_lo [expr {[lindex $knurl::slice::li_rail_lo_um 1] + 0.17}]
+    set li_hi [expr {[lindex $knurl::slice::li_rail_hi_um 0] - 0.17}]
+    foreach c [dict get $placed columns] {
+        lassign $c cx kind net pol
+        set row_y ""
+        if {[dict exists $routes $net]} {
+            set row_y [lindex $rows_y_um [lindex [dict get $routes $net] 1]]
+        }
+        if {$kind eq "node"} {
+            set w [dict get $node_h [format %.3f $cx]]
+            if {$pol eq "n"} {
+                set c1 [expr {max($nb + 0.06, $li_lo + $li_encl_um)}]
+                set c2 [expr {$nb + $w - 0.06}]
+                set ctype ndiffc
+            } else {
+                set c1 [expr {$pb_min + 0.06}]
+                set c2 [expr {min($pb_min + $w - 0.06, $li_hi - $li_encl_um)}]
+                set ctype pdiffc
+            }
+            lappend s [list $ctype [expr {$cx - $ch}] $c1 [expr {$cx + $ch}] $c2]
+            set l1 [expr {$c1 - $li_encl_um}]
+            set l2 [expr {$c2 + $li_encl_um}]
+        } else {
+            set l1 [expr {$pad_y_um - $ch - $li_encl_um}]
+            set l2 [expr {$pad_y_um + $ch + $li_encl_um}]
+        }
+        if {$net eq "VGND"} { set l1 0 }
+        if {$net eq "VPWR"} { set l2 $H }
+        if {$row_y ne ""} {
+            set l1 [expr {min($l1, $row_y - $ch)}]
+            set l2 [expr {max($l2, $row_y + $ch)}]
+        }
+        lappend s [list locali [expr {$cx - $ch}] $l1 [expr {$cx + $ch}] $l2]
+    }
+    # Rows: segments, pads, mcon and via1 at every terminal column.
+    set rh [expr {$row_h_um / 2.0}]
+    set mh [expr {$mcon_um / 2.0}]
+    set vh [expr {$via1_um / 2.0}]
+    dict for {net rt} $routes {
+        lassign $rt layer r x1 x2 xs
+        set y [lindex $rows_y_um $r]
+        lappend s [list [expr {$layer eq "met1" ? "metal1" : "metal2"}] $x1 [expr {$y - $rh}] $x2 [expr {$y + $rh}]]
+        foreach x $xs {
+            lappend s [list mcon [expr {$x - $mh}] [expr {$y - $mh}] [expr {$x + $mh}] [expr {$y + $mh}]]
+            if {$layer eq "met2"} {
+                lappend s [list metal1 [expr {$x - $pad_half_um}] [expr {$y - $rh}] [expr {$x + $pad_half_um}] [expr {$y + $rh}]]
+                lappend s [list via1 [expr {$x - $vh}] [expr {$y - $vh}] [expr {$x + $vh}] [expr {$y + $vh}]]
+            }
+        }
+    }
+    # Labels: every port on metal (rails on met1, bodies on their wells), every probe.
+    set ports [dict get $sizing ports]
+    set probes [expr {[dict exists $sizing probes] ? [dict get $sizing probes] : {}}]
+    set idx 0
+    foreach p $ports {
+        incr idx
+        switch -- $p {
+            VGND { lappend labels [list metal1 0 -0.24 $W 0.24 VGND $idx] }
+            VPWR { lappend labels [list metal1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}] VPWR $idx] }
+            VPB  { lappend labels [list nwell 0.10 [expr {$H - 0.10}] 0.30 $H VPB $idx] }
+            VNB  { lappend labels [list pwell 0.10 0 0.30 0.10 VNB $idx] }
+            default {
+                if {![dict exists $routes $p]} { error "knurl::paint: port '$p' has no routed metal to label" }
+                lappend labels [row_label [dict get $routes $p] $p $idx]
+            }
+        }
+    }
+    foreach p $probes {
+        if {![dict exists $routes $p]} { error "knurl::paint: probe '$p' has no routed metal to label" }
+        lappend labels [row_label [dict get $routes $p] $p 0]
+    }
+    # VNB needs a pwell shape under its label.
+    lappend s [list pwell 0.10 0 0.30 0.10]
+    return [dict create shapes $s labels $labels width $W]
+}
+
+# A label on a net's row segment: a port's covers the whole segment (its LEF pin); a
+# probe's is a small box at the segment's first column.
+proc knurl::paint::row_label {rt text idx} {
+    variable rows_y_um
+    variable row_h_um
+    lassign $rt layer r x1 x2 xs
+    set y [lindex $rows_y_um $r]
+    set h [expr {$row_h_um / 2.0}]
+    set lay [expr {$layer eq "met1" ? "metal1" : "metal2"}]
+    if {$idx > 0} {
+        return [list $lay $x1 [expr {$y - $h}] $x2 [expr {$y + $h}] $text $idx]
+    }
+    set x [lindex $xs 0]
+    return [list $lay [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] $text $idx]
+}
+
+# The whole plan of one cell.
+proc knurl::paint::plan {sizing stacks} {
+    set placed [place $sizing $stacks]
+    set routes [route $placed [dict get $sizing ports]]
+    set sh [shapes $sizing $placed $routes]
+    dict set sh routes $routes
+    # Outputs: ports that a source or drain drives; the others are inputs.
+    set outputs {}
+    dict for {name dv} [dict get $sizing devices] {
+        foreach t {d s} {
+            set n [dict get $dv $t]
+            if {$n in [dict get $sizing ports] && $n ni {VPWR VGND VPB VNB}} { lappend outputs $n }
+        }
+    }
+    dict set sh outputs [lsort -unique $outputs]
+    dict set sh placed $placed
+    return $sh
+}
+
+# --- the emitter (inside Magic) --------------------------------------------------------
+
+proc knurl::paint::iu {x} {
+    # um to Magic internal units (0.005 um).
+    return [expr {round($x * 200.0)}]
+}
+
+proc knurl::paint::emit {cell plan} {
+    set W [dict get $plan width]
+    set H $knurl::slice::site_h_um
+    load $cell -silent
+    units internal
+    snap internal
+    # Start from nothing: a cell painted earlier in this session is cleared first.
+    box values [iu -1] [iu -1] [iu [expr {$W + 1}]] [iu [expr {$H + 1}]]
+    erase *
+    # Paint in an order where a later layer does not turn an earlier one into
+    # something else: wells, diffusion, poly, devices, contacts, li1, metals.
+    set order {nwell pwell ndiff pdiff poly nfet nfetlvt pfet pfethvt pfetlvt
+               ndiffc pdiffc polycont locali mcon metal1 via1 metal2}
+    foreach layer $order {
+        foreach sh [dict get $plan shapes] {
+            lassign $sh lay x1 y1 x2 y2
+            if {$lay ne $layer} continue
+            box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+            paint $lay
+        }
+    }
+    set outputs [dict get $plan outputs]
+    foreach lb [dict get $plan labels] {
+        lassign $lb lay x1 y1 x2 y2 text idx
+        box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+        label $text FreeSans 0.1um 0 0 0 c $lay
+        if {$idx > 0} {
+            port make $idx
+            switch -- $text {
+                VPWR - VPB { port use power; port class bidirectional }
+                VGND - VNB { port use ground; port class bidirectional }
+                default {
+                    port use signal
+                    port class [expr {$text in $outputs ? "output" : "input"}]
+                }
+            }
+        }
+    }
+    # Implant bands across the whole width (the kit's cells have them, so abutment holds).
+    lassign $knurl::slice::nsdm_um n1 n2
+    lassign $knurl::slice::psdm_um p1 p2
+    variable hints [dict create \
+        MASKHINTS_NSDM "0 [iu $n1] [iu $W] [iu $n2]" \
+        MASKHINTS_PSDM "0 [iu $p1] [iu $W] [iu $p2]"]
+    dict for {k v} $hints { property $k $v }
+    property FIXED_BBOX "0 0 [iu $W] [iu $H]"
+    property LEFclass CORE
+    property LEFsite $knurl::slice::site_name
+    property LEFsymmetry "X Y"
+    select clear
+}
+
+# Save the cell as a .mag file. Magic 8.3.629 keeps a MASKHINTS_ property that the
+# 'property' command sets for its own GDS output but saves it with no value, so the
+# saved file would lose the implant bands; the values are written into the file here,
+# in the file's internal units (magscale 1 2), and the file is read back to check.
+proc knurl::paint::save_mag {cell path} {
+    variable hints
+    save $path
+    set f [open $path]
+    set text [read $f]
+    close $f
+    if {![regexp -line {^magscale 1 2$} $text]} {
+        error "knurl::paint::save_mag: $path is not in internal units (no 'magscale 1 2'); mask hints would be scaled wrong"
+    }
+    set out {}
+    foreach line [split [string trimright $text \n] \n] {
+        if {[regexp {^string (MASKHINTS_\w+)\s*$} $line -> key]} {
+            if {![dict exists $hints $key]} { error "knurl::paint::save_mag: $path has $key, which knurl did not set" }
+            set line "string $key [dict get $hints $key]"
+        }
+        lappend out $line
+    }
+    set f [open $path w]
+    puts $f [join $out \n]
+    close $f
+}
