@@ -28,14 +28,14 @@ test cdl-3 {nf > 1 adds m=nf, w stays per finger} -body {
     set sizing $inv
     dict set sizing devices MN nf 2
     lsearch -inline [split [knurl::cdl::text $sizing] \n] XMN*
-} -result {XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 m=2}
+} -result {XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 m=2}
 test cdl-4 {numbers are printed plainly} -body {
     set sizing $inv
     dict set sizing devices MN w 4.2e-1
     dict set sizing devices MN l 0.150
-    dict set sizing devices MP w 0.98
+    dict set sizing devices MP w 0.86
     lsearch -all -inline [split [knurl::cdl::text $sizing] \n] X*
-} -result {{XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15} {XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15}}
+} -result {{XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15} {XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15}}
 test cdl-5 {ports keep the dict's order} -body {
     set sizing $inv
     dict set sizing ports {VNB VPB VGND VPWR Y A}

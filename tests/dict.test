@@ -29,7 +29,7 @@ test dict-api-1 {nets: ports in order, then inner nets} -body {
     set sizing $inv
     dict set sizing devices MN s mid
     dict set sizing devices MX {type nfet_01v8_lvt role main w 0.42 l 0.15 nf 1
-        bounds {w {0.42 0.65}} d mid g A s VGND b VNB}
+        bounds {w {0.42 0.51}} d mid g A s VGND b VNB}
     knurl::dict::nets [knurl::dict::validate $sizing $inv_file]
 } -result {A Y VPWR VGND VPB VNB mid}
 test dict-api-2 {polarity} -body {
@@ -103,7 +103,7 @@ test dict-w-1 {W 0.42 passes} -body {
     inv_with {devices MN w} 0.42
 } -result valid
 test dict-w-2 {W 0.41 fails} -body {
-    inv_with {devices MN w} 0.41 {devices MN bounds w} {0.41 0.65}
+    inv_with {devices MN w} 0.41 {devices MN bounds w} {0.41 0.51}
 } -returnCodes error -match glob -result {*device MN: W 0.41 um is below 0.42 um (knurl::slice::w_min_um)*}
 test dict-l-1 {L 0.15 passes} -body {
     inv_with {devices MN l} 0.15
@@ -118,17 +118,17 @@ test dict-lvt-2 {pfet_01v8_lvt L 0.34 fails} -body {
     inv_with {devices MP role} keeper {devices MP type} pfet_01v8_lvt {devices MP l} 0.34
 } -returnCodes error -match glob -result {*device MP: pfet_01v8_lvt L 0.34 um is below 0.35 um (knurl::slice::l_min_pfet_lvt_um)}
 test dict-bound-1 {w at its bounds' min passes} -body {
-    inv_with {devices MN w} 0.50 {devices MN bounds w} {0.50 0.60}
+    inv_with {devices MN w} 0.45 {devices MN bounds w} {0.45 0.50}
 } -result valid
 test dict-bound-2 {w just below its bounds' min fails} -body {
-    inv_with {devices MN w} 0.49 {devices MN bounds w} {0.50 0.60}
-} -returnCodes error -match glob -result {*device MN: w 0.49 um is outside its bounds {0.50 0.60}}
+    inv_with {devices MN w} 0.44 {devices MN bounds w} {0.45 0.50}
+} -returnCodes error -match glob -result {*device MN: w 0.44 um is outside its bounds {0.45 0.50}}
 test dict-bound-3 {w at its bounds' max passes} -body {
-    inv_with {devices MN w} 0.60 {devices MN bounds w} {0.50 0.60}
+    inv_with {devices MN w} 0.50 {devices MN bounds w} {0.45 0.50}
 } -result valid
 test dict-bound-4 {w just above its bounds' max fails} -body {
-    inv_with {devices MN w} 0.61 {devices MN bounds w} {0.50 0.60}
-} -returnCodes error -match glob -result {*device MN: w 0.61 um is outside its bounds {0.50 0.60}}
+    inv_with {devices MN w} 0.51 {devices MN bounds w} {0.45 0.50}
+} -returnCodes error -match glob -result {*device MN: w 0.51 um is outside its bounds {0.45 0.50}}
 test dict-bound-5 {nf at its bounds' min and max passes} -body {
     list [inv_with {devices MN nf} 2 {devices MN bounds nf} {2 3}] \
          [inv_with {devices MN nf} 3 {devices MN bounds nf} {2 3}]
@@ -140,20 +140,20 @@ test dict-bound-7 {nf just above its bounds' max fails} -body {
     inv_with {devices MN nf} 4 {devices MN bounds nf} {2 3}
 } -returnCodes error -match glob -result {*device MN: nf 4 is outside its bounds {2 3}}
 test dict-bound-8 {bounds w min 0.42 passes} -body {
-    inv_with {devices MN bounds w} {0.42 0.65}
+    inv_with {devices MN bounds w} {0.42 0.51}
 } -result valid
 test dict-bound-9 {bounds w min 0.41 fails} -body {
-    inv_with {devices MN bounds w} {0.41 0.65}
+    inv_with {devices MN bounds w} {0.41 0.51}
 } -returnCodes error -match glob -result {*device MN: bounds w min 0.41 um is below 0.42 um*}
-test dict-finger-1 {bounds max at the widest finger passes (n 0.65, p 0.98)} -body {
-    inv_with {devices MN bounds w} {0.42 0.65} {devices MP bounds w} {0.42 0.98}
+test dict-finger-1 {bounds max at the widest finger passes (n 0.51, p 0.865)} -body {
+    inv_with {devices MN bounds w} {0.42 0.51} {devices MP bounds w} {0.42 0.865}
 } -result valid
 test dict-finger-2 {bounds max past the widest n finger fails} -body {
-    inv_with {devices MN bounds w} {0.42 0.66}
-} -returnCodes error -match glob -result {*device MN: bounds w max 0.66 um exceeds the widest n finger that the template holds, 0.650 um*}
+    inv_with {devices MN bounds w} {0.42 0.52}
+} -returnCodes error -match glob -result {*device MN: bounds w max 0.52 um exceeds the widest n finger that the template holds, 0.510 um*}
 test dict-finger-3 {bounds max past the widest p finger fails} -body {
-    inv_with {devices MP bounds w} {0.42 0.99}
-} -returnCodes error -match glob -result {*device MP: bounds w max 0.99 um exceeds the widest p finger that the template holds, 0.980 um*}
+    inv_with {devices MP bounds w} {0.42 0.87}
+} -returnCodes error -match glob -result {*device MP: bounds w max 0.87 um exceeds the widest p finger that the template holds, 0.865 um*}
 
 # --- types and roles --------------------------------------------------------------
 test dict-role-1 {main refuses nfet_01v8} -body {
