@@ -1,0 +1,29 @@
+# knurl/paint_cell.tcl: the Magic batch script behind `bin/knurl paint CELL`. Magic runs
+# it as `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+# knurl/paint_cell.tcl` with KNURL_ROOT (the project root) and KNURL_CELL set. It paints
+# cells/CELL/CELL.mag from the sizing dict and CELL.layout.tcl, writes CELL.lef, and last
+# writes build/paint/CELL.done; bin/knurl reads a missing .done file as a failed paint.
+
+set knurl_root $env(KNURL_ROOT)
+set knurl_cell $env(KNURL_CELL)
+lappend auto_path [file join $knurl_root knurl]
+set done [file join $knurl_root build paint $knurl_cell.done]
+file delete -force $done
+if {[catch {
+    package require knurl::paint
+    set sizing [knurl::dict::load [knurl::dict::path $knurl_cell]]
+    set dir [file join $knurl_root cells $knurl_cell]
+    set stacks [knurl::paint::read_layout [file join $dir $knurl_cell.layout.tcl]]
+    set plan [knurl::paint::plan $sizing $stacks]
+    knurl::paint::emit $knurl_cell $plan
+    knurl::paint::save_mag $knurl_cell [file join $dir $knurl_cell.mag]
+    knurl::paint::write_lef $knurl_cell [file join $dir $knurl_cell.lef]
+    file mkdir [file dirname $done]
+    set f [open $done w]
+    puts $f "width_um [dict get $plan width]"
+    puts $f "gates [llength [dict get $plan placed gates]]"
+    close $f
+} message]} {
+    puts stderr "knurl paint $knurl_cell: $::errorInfo"
+}
+quit -noprompt
