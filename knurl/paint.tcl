@@ -38,6 +38,8 @@ namespace eval knurl::paint {
     variable m1_space_um     0.14   ;# met1.2
     variable m2_space_um     0.14   ;# met2.2
     variable seg_min_um      0.46   ;# least segment length, for met1.6 / met2.6 area
+    variable long_net_um     4.0    ;# a net longer than this tries met2 first
+    variable route_steps_max 200000 ;# the row search's bound, a count of tried rows
     variable stack_gap_same  2      ;# columns between stacks of one device type
     variable stack_gap_vt    3      ;# columns between stacks of different threshold implants
 }
@@ -227,16 +229,12 @@ proc knurl::paint::net_is_inner {uses net ports probes} {
 }
 
 # Route: every net that is not a rail gets one horizontal segment on a met1 or met2 row.
-# Returns a dict net -> {layer row_index x1 x2 cols}. Fails, naming the nets, when the
-# rows cannot hold them all.
+# Returns a dict net -> {layer row_index x1 x2 cols}. Ports go on met1 (their LEF pins);
+# the other nets try a few fixed orders of assignment (long nets on met2 first, or all on
+# met1 first) and the first order that places every net wins, so the result never
+# depends on anything but the plan. Fails, naming the net, when no order fits.
 proc knurl::paint::route {placed ports} {
-    variable rows_y_um
-    variable pad_half_um
-    variable m1_space_um
-    variable m2_space_um
-    variable seg_min_um
-    set width [dict get $placed width]
-    # Terminal columns of every net.
+    variable long_net_um
     set cols [dict create]
     foreach c [dict get $placed columns] {
         lassign $c x kind net pol
@@ -249,25 +247,25 @@ proc knurl::paint::route {placed ports} {
         }
         dict lappend cols $net $x
     }
-    # Interval occupancy per layer and row: list of {x1 x2 net}.
-    set occ [dict create]
+    return [route_search $cols $ports]
+}
+
+# The assignment of nets to rows: a depth-first search over the nets, longest first
+# (the most constrained), each trying its rows in a fixed order (ports: met1 only, their
+# LEF pins; long nets: met2 first), backing up when a net finds no row. The search is
+# bounded by a count of steps, never by time, and is deterministic.
+proc knurl::paint::route_search {cols ports} {
+    variable rows_y_um
+    variable pad_half_um
+    variable seg_min_um
+    variable long_net_um
+    variable search_steps
+    variable search_best
     set nrows [llength $rows_y_um]
-    foreach layer {met1 met2} {
-        for {set r 0} {$r < $nrows} {incr r} { dict set occ $layer/$r {} }
-    }
-    # Order: ports first (they want met1 for pin access), then longer spans first.
-    set order {}
+    set nets {}
     dict for {net xs} $cols {
-        set span [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
-        set isport [expr {$net in $ports ? 0 : 1}]
-        lappend order [list $isport [expr {-$span}] $net]
-    }
-    set order [lsort -index 1 -real [lsort -index 2 $order]]
-    set order [lsort -index 0 -integer $order]
-    set result [dict create]
-    foreach o $order {
-        set net [lindex $o 2]
-        set xs [lsort -real [dict get $cols $net]]
+        set xs [lsort -real $xs]
+        set span [expr {[lindex $xs end] - [lindex $xs 0]}]
         set x1 [on_grid [expr {[lindex $xs 0] - $pad_half_um}]]
         set x2 [on_grid [expr {[lindex $xs end] + $pad_half_um}]]
         if {$x2 - $x1 < $seg_min_um} {
@@ -275,36 +273,62 @@ proc knurl::paint::route {placed ports} {
             set x1 [on_grid [expr {$mid - $seg_min_um / 2.0}]]
             set x2 [on_grid [expr {$mid + $seg_min_um / 2.0}]]
         }
-        set placed_net 0
-        # A port stays on met1: its LEF pin is the whole segment, and the block's router
-        # reaches met1 pins from met1 or met2.
-        set layers [expr {$net in $ports ? {met1} : {met1 met2}}]
-        foreach layer $layers {
-            for {set r 0} {$r < $nrows && !$placed_net} {incr r} {
-                if {![fits [dict get $occ $layer/$r] $x1 $x2 $m1_space_um]} continue
-                if {$layer eq "met2"} {
-                    # Every column needs a met1 pad on the same row for its via1.
-                    set ok 1
-                    foreach x $xs {
-                        if {![fits [dict get $occ met1/$r] [expr {$x - $pad_half_um}] \
-                                  [expr {$x + $pad_half_um}] $m1_space_um]} { set ok 0; break }
-                    }
-                    if {!$ok} continue
-                    foreach x $xs {
-                        dict lappend occ met1/$r [list [expr {$x - $pad_half_um}] [expr {$x + $pad_half_um}] $net]
-                    }
-                }
-                dict lappend occ $layer/$r [list $x1 $x2 $net]
-                dict set result $net [list $layer $r $x1 $x2 $xs]
-                set placed_net 1
+        set slots {}
+        if {$net in $ports} {
+            for {set r 0} {$r < $nrows} {incr r} { lappend slots [list met1 $r] }
+        } else {
+            set first [expr {$span > $long_net_um ? {met2 met1} : {met1 met2}}]
+            foreach layer $first {
+                for {set r 0} {$r < $nrows} {incr r} { lappend slots [list $layer $r] }
             }
-            if {$placed_net} break
         }
-        if {!$placed_net} {
-            error "knurl::paint: no row holds net '$net' (x [format %.2f $x1] to [format %.2f $x2] um); reorder the stacks. Rows: [occupancy_text $occ]"
-        }
+        lappend nets [list $net $span $x1 $x2 $xs $slots]
+    }
+    set nets [lsort -index 1 -real -decreasing [lsort -index 0 $nets]]
+    set search_steps 0
+    set search_best 0
+    set occ [dict create]
+    for {set r 0} {$r < $nrows} {incr r} { dict set occ met1/$r {}; dict set occ met2/$r {} }
+    set result [search_place $nets 0 $occ [dict create]]
+    if {$result eq ""} {
+        set stuck [lindex $nets $search_best 0]
+        error "knurl::paint: the rows cannot hold every net ($search_best of [llength $nets] placed at the deepest; net '$stuck' found no row; $search_steps steps); reorder the stacks"
     }
     return $result
+}
+
+proc knurl::paint::search_place {nets i occ result} {
+    variable search_steps
+    variable search_best
+    variable route_steps_max
+    variable pad_half_um
+    variable m1_space_um
+    if {$i >= [llength $nets]} { return $result }
+    if {$i > $search_best} { set search_best $i }
+    lassign [lindex $nets $i] net span x1 x2 xs slots
+    foreach slot $slots {
+        if {[incr search_steps] > $route_steps_max} { return "" }
+        lassign $slot layer r
+        if {![fits [dict get $occ $layer/$r] $x1 $x2 $m1_space_um]} continue
+        set o2 $occ
+        if {$layer eq "met2"} {
+            # Every column needs a met1 pad on the same row for its via1.
+            set ok 1
+            foreach x $xs {
+                set a [expr {$x - $pad_half_um}]
+                set b [expr {$x + $pad_half_um}]
+                if {![fits [dict get $o2 met1/$r] $a $b $m1_space_um]} { set ok 0; break }
+                dict lappend o2 met1/$r [list $a $b $net]
+            }
+            if {!$ok} continue
+        }
+        dict lappend o2 $layer/$r [list $x1 $x2 $net]
+        set r2 $result
+        dict set r2 $net [list $layer $r $x1 $x2 $xs]
+        set found [search_place $nets [expr {$i + 1}] $o2 $r2]
+        if {$found ne ""} { return $found }
+    }
+    return ""
 }
 
 proc knurl::paint::fits {intervals x1 x2 space} {

@@ -1,8 +1,10 @@
 # knurl/paint_cell.tcl: the Magic batch script behind `bin/knurl paint CELL`. Magic runs
 # it as `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 # knurl/paint_cell.tcl` with KNURL_ROOT (the project root) and KNURL_CELL set. It paints
-# cells/CELL/CELL.mag from the sizing dict and CELL.layout.tcl, writes CELL.lef, and last
-# writes build/paint/CELL.done; bin/knurl reads a missing .done file as a failed paint.
+# cells/CELL/CELL.mag (a product, never committed) from the sizing dict and
+# CELL.layout.tcl, writes the LEF to build/paint/CELL.lef (`bin/knurl views` installs it
+# as the committed cells/CELL/CELL.lef, so painting never overwrites a committed view),
+# and last writes build/paint/CELL.done; bin/knurl reads a missing .done as a failure.
 
 set knurl_root $env(KNURL_ROOT)
 set knurl_cell $env(KNURL_CELL)
@@ -17,7 +19,8 @@ if {[catch {
     set plan [knurl::paint::plan $sizing $stacks]
     knurl::paint::emit $knurl_cell $plan
     knurl::paint::save_mag $knurl_cell [file join $dir $knurl_cell.mag]
-    knurl::paint::write_lef $knurl_cell [file join $dir $knurl_cell.lef]
+    file mkdir [file join $knurl_root build paint]
+    knurl::paint::write_lef $knurl_cell [file join $knurl_root build paint $knurl_cell.lef]
     file mkdir [file dirname $done]
     set f [open $done w]
     puts $f "width_um [dict get $plan width]"
