@@ -22,7 +22,7 @@ namespace eval knurl::paint {
     # wells, implants) comes from config/slice.tcl.
     variable licon_um        0.17   ;# licon.1
     variable mcon_um         0.17   ;# ct.1
-    variable via1_um         0.15   ;# via.1a
+    variable via1_um         0.26   ;# Magic draws a via1 as its contact area: the 0.15 um cut (via.1a) and 0.055 um of metal around it (via.4a)
     variable col_pitch_um    0.34   ;# li1 0.17 wide at 0.17 spacing (li.1, li.3)
     variable licon_gate_um   0.055  ;# licon.11: licon on diff to gate
     variable diff_end_um     0.145  ;# node centre to diffusion end: licon/2 + 0.06 (licon.5c)
@@ -38,6 +38,7 @@ namespace eval knurl::paint {
     variable m1_space_um     0.14   ;# met1.2
     variable m2_space_um     0.14   ;# met2.2
     variable seg_min_um      0.46   ;# least segment length, for met1.6 / met2.6 area
+    variable mcon_pitch_min_um 0.36 ;# two mcon of one row: 0.17 + 0.19 (ct.2)
     variable long_net_um     4.0    ;# a net longer than this tries met2 first
     variable route_steps_max 200000 ;# the row search's bound, a count of tried rows
     variable stack_gap_same  2      ;# columns between stacks of one device type
@@ -112,6 +113,29 @@ proc knurl::paint::orient_chain {devs chain} {
     return $out
 }
 
+# One diffusion holds one device type (one threshold implant): a stack whose devices
+# differ in type is cut where the type changes, and the shared node becomes a routed
+# net between the two pieces. The chain is oriented first, so the cut keeps the order.
+proc knurl::paint::split_by_type {devs stacks} {
+    set out {}
+    foreach st $stacks {
+        orient_chain $devs $st
+        set piece {}
+        set type ""
+        foreach name $st {
+            set t [dict get $devs $name type]
+            if {$piece ne "" && $t ne $type} {
+                lappend out $piece
+                set piece {}
+            }
+            lappend piece $name
+            set type $t
+        }
+        if {$piece ne ""} { lappend out $piece }
+    }
+    return $out
+}
+
 # Place the stacks. Returns a dict:
 #   columns: list of {x kind net polarity stack} for every stub column (kind node|gate)
 #   diff:    list of {polarity x1 x2 w type}
@@ -146,14 +170,9 @@ proc knurl::paint::place {sizing stacks} {
     set gates {}
     set prev_type ""
     set first 1
-    foreach st $stacks {
+    foreach st [split_by_type $devs $stacks] {
         set chain [orient_chain $devs $st]
         set type [dict get $devs [lindex $st 0] type]
-        foreach name $st {
-            if {[dict get $devs $name type] ne $type} {
-                error "knurl::paint: stack {$st} mixes device types; one stack holds one type"
-            }
-        }
         set pol [knurl::dict::polarity $type]
         if {!$first} {
             set gap [expr {$type eq $prev_type ? $stack_gap_same : $stack_gap_vt}]
@@ -228,13 +247,19 @@ proc knurl::paint::net_is_inner {uses net ports probes} {
     return 1
 }
 
-# Route: every net that is not a rail gets one horizontal segment on a met1 or met2 row.
-# Returns a dict net -> {layer row_index x1 x2 cols}. Ports go on met1 (their LEF pins);
-# the other nets try a few fixed orders of assignment (long nets on met2 first, or all on
-# met1 first) and the first order that places every net wins, so the result never
-# depends on anything but the plan. Fails, naming the net, when no order fits.
+# Route. Every net that is not a rail is cut at its terminal columns into segments
+# between neighbouring terminals (a dogleg at each terminal: the column's li1 stub
+# reaches every row that the net's segments there use), and each segment takes a row of
+# met1 or of met2. A met2 segment lands on met1 pads on the same row at its two ends
+# (mcon under via1). Ports keep to met1 (every piece is labelled, so the LEF pin covers
+# all of the port's metal). A net with one terminal (a port or a probe) gets one short
+# met1 piece for its label.
+# Returns a list of segments {net layer row x1 x2 xa xb}: the metal spans x1..x2 and the
+# terminals (pads) sit at columns xa and xb (equal for a one-terminal piece).
 proc knurl::paint::route {placed ports} {
-    variable long_net_um
+    variable pad_half_um
+    variable seg_min_um
+    variable mcon_pitch_min_um
     set cols [dict create]
     foreach c [dict get $placed columns] {
         lassign $c x kind net pol
@@ -247,93 +272,101 @@ proc knurl::paint::route {placed ports} {
         }
         dict lappend cols $net $x
     }
-    return [route_search $cols $ports]
+    set segs {}
+    dict for {net xs} $cols {
+        set xs [lsort -real $xs]
+        if {[llength $xs] == 1} {
+            set x [lindex $xs 0]
+            set h [expr {$seg_min_um / 2.0}]
+            lappend segs [list $net [on_grid [expr {$x - $h}]] [on_grid [expr {$x + $h}]] $x $x]
+            continue
+        }
+        for {set i 0} {$i + 1 < [llength $xs]} {incr i} {
+            set xa [lindex $xs $i]
+            set xb [lindex $xs [expr {$i + 1}]]
+            if {$xb - $xa < $mcon_pitch_min_um} {
+                error "knurl::paint: net '$net' has terminals at x $xa and $xb um, too close for two mcon (ct.2); reorder the stacks"
+            }
+            lappend segs [list $net [on_grid [expr {$xa - $pad_half_um}]] [on_grid [expr {$xb + $pad_half_um}]] $xa $xb]
+        }
+    }
+    return [route_search $segs $ports]
 }
 
-# The assignment of nets to rows: a depth-first search over the nets, longest first
-# (the most constrained), each trying its rows in a fixed order (ports: met1 only, their
-# LEF pins; long nets: met2 first), backing up when a net finds no row. The search is
-# bounded by a count of steps, never by time, and is deterministic.
-proc knurl::paint::route_search {cols ports} {
+# The assignment of segments to rows: a depth-first search over the segments from left
+# to right, each trying its rows in a fixed order (ports: met1 only; long segments met2
+# first), backing up when a segment finds no row. Segments of one net may touch and
+# overlap. Bounded by a count of steps, never by time; deterministic.
+proc knurl::paint::route_search {segs ports} {
     variable rows_y_um
-    variable pad_half_um
-    variable seg_min_um
     variable long_net_um
     variable search_steps
     variable search_best
     set nrows [llength $rows_y_um]
-    set nets {}
-    dict for {net xs} $cols {
-        set xs [lsort -real $xs]
-        set span [expr {[lindex $xs end] - [lindex $xs 0]}]
-        set x1 [on_grid [expr {[lindex $xs 0] - $pad_half_um}]]
-        set x2 [on_grid [expr {[lindex $xs end] + $pad_half_um}]]
-        if {$x2 - $x1 < $seg_min_um} {
-            set mid [expr {($x1 + $x2) / 2.0}]
-            set x1 [on_grid [expr {$mid - $seg_min_um / 2.0}]]
-            set x2 [on_grid [expr {$mid + $seg_min_um / 2.0}]]
-        }
+    set items {}
+    foreach sg $segs {
+        lassign $sg net x1 x2 xa xb
         set slots {}
         if {$net in $ports} {
             for {set r 0} {$r < $nrows} {incr r} { lappend slots [list met1 $r] }
         } else {
-            set first [expr {$span > $long_net_um ? {met2 met1} : {met1 met2}}]
+            set first [expr {$xb - $xa > $long_net_um ? {met2 met1} : {met1 met2}}]
             foreach layer $first {
                 for {set r 0} {$r < $nrows} {incr r} { lappend slots [list $layer $r] }
             }
         }
-        lappend nets [list $net $span $x1 $x2 $xs $slots]
+        lappend items [list $net $x1 $x2 $xa $xb $slots]
     }
-    set nets [lsort -index 1 -real -decreasing [lsort -index 0 $nets]]
+    set items [lsort -index 1 -real [lsort -index 0 $items]]
     set search_steps 0
     set search_best 0
     set occ [dict create]
     for {set r 0} {$r < $nrows} {incr r} { dict set occ met1/$r {}; dict set occ met2/$r {} }
-    set result [search_place $nets 0 $occ [dict create]]
+    set result [search_place $items 0 $occ {}]
     if {$result eq ""} {
-        set stuck [lindex $nets $search_best 0]
-        error "knurl::paint: the rows cannot hold every net ($search_best of [llength $nets] placed at the deepest; net '$stuck' found no row; $search_steps steps); reorder the stacks"
+        lassign [lindex $items $search_best] net x1 x2
+        error "knurl::paint: the rows cannot hold every segment ($search_best of [llength $items] placed at the deepest; net '$net' at x [format %.2f $x1] to [format %.2f $x2] um found no row; $search_steps steps); reorder the stacks"
     }
     return $result
 }
 
-proc knurl::paint::search_place {nets i occ result} {
+proc knurl::paint::search_place {items i occ result} {
     variable search_steps
     variable search_best
     variable route_steps_max
     variable pad_half_um
     variable m1_space_um
-    if {$i >= [llength $nets]} { return $result }
+    if {$i >= [llength $items]} { return $result }
     if {$i > $search_best} { set search_best $i }
-    lassign [lindex $nets $i] net span x1 x2 xs slots
+    lassign [lindex $items $i] net x1 x2 xa xb slots
     foreach slot $slots {
         if {[incr search_steps] > $route_steps_max} { return "" }
         lassign $slot layer r
-        if {![fits [dict get $occ $layer/$r] $x1 $x2 $m1_space_um]} continue
+        if {![fits [dict get $occ $layer/$r] $x1 $x2 $m1_space_um $net]} continue
         set o2 $occ
         if {$layer eq "met2"} {
-            # Every column needs a met1 pad on the same row for its via1.
+            # Each end needs a met1 pad on the same row for its via1.
             set ok 1
-            foreach x $xs {
+            foreach x [lsort -unique [list $xa $xb]] {
                 set a [expr {$x - $pad_half_um}]
                 set b [expr {$x + $pad_half_um}]
-                if {![fits [dict get $o2 met1/$r] $a $b $m1_space_um]} { set ok 0; break }
+                if {![fits [dict get $o2 met1/$r] $a $b $m1_space_um $net]} { set ok 0; break }
                 dict lappend o2 met1/$r [list $a $b $net]
             }
             if {!$ok} continue
         }
         dict lappend o2 $layer/$r [list $x1 $x2 $net]
-        set r2 $result
-        dict set r2 $net [list $layer $r $x1 $x2 $xs]
-        set found [search_place $nets [expr {$i + 1}] $o2 $r2]
+        set found [search_place $items [expr {$i + 1}] $o2 [linsert $result end [list $net $layer $r $x1 $x2 $xa $xb]]]
         if {$found ne ""} { return $found }
     }
     return ""
 }
 
-proc knurl::paint::fits {intervals x1 x2 space} {
+# Does x1..x2 keep the spacing from every interval of another net?
+proc knurl::paint::fits {intervals x1 x2 space {net ""}} {
     foreach iv $intervals {
-        lassign $iv a b
+        lassign $iv a b other
+        if {$other eq $net && $net ne ""} continue
         if {$x1 < $b + $space - 1e-9 && $a < $x2 + $space - 1e-9} { return 0 }
     }
     return 1
@@ -432,16 +465,22 @@ proc knurl::paint::shapes {sizing placed routes} {
             }
         }
     }
+    # The rows that each terminal column reaches: every segment ending there.
+    set col_rows [dict create]
+    foreach sg $routes {
+        lassign $sg net layer r x1 x2 xa xb
+        foreach x [lsort -unique [list $xa $xb]] {
+            dict lappend col_rows [format %.3f $x] [lindex $rows_y_um $r]
+        }
+    }
     set ch [expr {$licon_um / 2.0}]
     # A stub reaches down/up to these bounds from a contact that is not a rail's.
     set li_lo [expr {[lindex $knurl::slice::li_rail_lo_um 1] + 0.17}]
     set li_hi [expr {[lindex $knurl::slice::li_rail_hi_um 0] - 0.17}]
     foreach c [dict get $placed columns] {
         lassign $c cx kind net pol
-        set row_y ""
-        if {[dict exists $routes $net]} {
-            set row_y [lindex $rows_y_um [lindex [dict get $routes $net] 1]]
-        }
+        set key [format %.3f $cx]
+        set row_ys [expr {[dict exists $col_rows $key] ? [dict get $col_rows $key] : {}}]
         if {$kind eq "node"} {
             set w [dict get $node_h [format %.3f $cx]]
             if {$pol eq "n"} {
@@ -462,7 +501,7 @@ proc knurl::paint::shapes {sizing placed routes} {
         }
         if {$net eq "VGND"} { set l1 0 }
         if {$net eq "VPWR"} { set l2 $H }
-        if {$row_y ne ""} {
+        foreach row_y $row_ys {
             set l1 [expr {min($l1, $row_y - $ch)}]
             set l2 [expr {max($l2, $row_y + $ch)}]
         }
@@ -472,11 +511,11 @@ proc knurl::paint::shapes {sizing placed routes} {
     set rh [expr {$row_h_um / 2.0}]
     set mh [expr {$mcon_um / 2.0}]
     set vh [expr {$via1_um / 2.0}]
-    dict for {net rt} $routes {
-        lassign $rt layer r x1 x2 xs
+    foreach sg $routes {
+        lassign $sg net layer r x1 x2 xa xb
         set y [lindex $rows_y_um $r]
         lappend s [list [expr {$layer eq "met1" ? "metal1" : "metal2"}] $x1 [expr {$y - $rh}] $x2 [expr {$y + $rh}]]
-        foreach x $xs {
+        foreach x [lsort -unique [list $xa $xb]] {
             lappend s [list mcon [expr {$x - $mh}] [expr {$y - $mh}] [expr {$x + $mh}] [expr {$y + $mh}]]
             if {$layer eq "met2"} {
                 lappend s [list metal1 [expr {$x - $pad_half_um}] [expr {$y - $rh}] [expr {$x + $pad_half_um}] [expr {$y + $rh}]]
@@ -496,14 +535,23 @@ proc knurl::paint::shapes {sizing placed routes} {
             VPB  { lappend labels [list nwell 0.10 [expr {$H - 0.10}] 0.30 $H VPB $idx] }
             VNB  { lappend labels [list pwell 0.10 0 0.30 0.10 VNB $idx] }
             default {
-                if {![dict exists $routes $p]} { error "knurl::paint: port '$p' has no routed metal to label" }
-                lappend labels [row_label [dict get $routes $p] $p $idx]
+                # Every piece of a port's metal carries its label, so that its LEF pin
+                # is all of it.
+                set n 0
+                foreach sg $routes {
+                    if {[lindex $sg 0] ne $p} continue
+                    if {[lindex $sg 1] ne "met1"} { error "knurl::paint: port '$p' has a piece off met1" }
+                    lappend labels [row_label $sg $p $idx]
+                    incr n
+                }
+                if {$n == 0} { error "knurl::paint: port '$p' has no routed metal to label" }
             }
         }
     }
     foreach p $probes {
-        if {![dict exists $routes $p]} { error "knurl::paint: probe '$p' has no routed metal to label" }
-        lappend labels [row_label [dict get $routes $p] $p 0]
+        set sg [lsearch -inline -index 0 $routes $p]
+        if {$sg eq ""} { error "knurl::paint: probe '$p' has no routed metal to label" }
+        lappend labels [row_label $sg $p 0]
     }
     # VNB needs a pwell shape under its label.
     lappend s [list pwell 0.10 0 0.30 0.10]
@@ -512,18 +560,17 @@ proc knurl::paint::shapes {sizing placed routes} {
 
 # A label on a net's row segment: a port's covers the whole segment (its LEF pin); a
 # probe's is a small box at the segment's first column.
-proc knurl::paint::row_label {rt text idx} {
+proc knurl::paint::row_label {sg text idx} {
     variable rows_y_um
     variable row_h_um
-    lassign $rt layer r x1 x2 xs
+    lassign $sg net layer r x1 x2 xa xb
     set y [lindex $rows_y_um $r]
     set h [expr {$row_h_um / 2.0}]
     set lay [expr {$layer eq "met1" ? "metal1" : "metal2"}]
     if {$idx > 0} {
         return [list $lay $x1 [expr {$y - $h}] $x2 [expr {$y + $h}] $text $idx]
     }
-    set x [lindex $xs 0]
-    return [list $lay [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] $text $idx]
+    return [list $lay [expr {$xa - 0.085}] [expr {$y - 0.085}] [expr {$xa + 0.085}] [expr {$y + 0.085}] $text $idx]
 }
 
 # The whole plan of one cell.
@@ -652,17 +699,20 @@ proc knurl::paint::read_layout {path} {
     }
 }
 
-# Write the cell's LEF abstract with Magic (pins from the port labels, the rest hidden
-# as obstruction), with a first line that names its generator.
+# Write the cell's LEF abstract with Magic, with a first line that names its generator:
+# pins from the port labels and every other shape as it is drawn, in OBS. (With -hide,
+# Magic left gaps in the obstruction beside the pins, where a via pad of another net
+# stood under no PIN or OBS; with -hide and a distance, the obstruction covered the
+# pins. The drawn OBS keeps every pin reachable and all metal covered.)
 proc knurl::paint::write_lef {cell path} {
     set tmp $path.magic
-    lef write $tmp -hide
+    lef write $tmp
     set f [open $tmp]
     set text [read $f]
     close $f
     file delete $tmp
     set f [open $path w]
-    puts $f "# [file tail $path]: generated by Magic's 'lef write -hide' in knurl/paint.tcl (bin/knurl paint $cell); do not edit"
+    puts $f "# [file tail $path]: generated by Magic's 'lef write' in knurl/paint.tcl (bin/knurl paint $cell); do not edit"
     puts -nonewline $f $text
     close $f
 }

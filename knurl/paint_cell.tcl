@@ -18,9 +18,10 @@ if {[catch {
     set stacks [knurl::paint::read_layout [file join $dir $knurl_cell.layout.tcl]]
     set plan [knurl::paint::plan $sizing $stacks]
     knurl::paint::emit $knurl_cell $plan
-    knurl::paint::save_mag $knurl_cell [file join $dir $knurl_cell.mag]
+    # The LEF first: saving under a path renames the cell in Magic to that path.
     file mkdir [file join $knurl_root build paint]
     knurl::paint::write_lef $knurl_cell [file join $knurl_root build paint $knurl_cell.lef]
+    knurl::paint::save_mag $knurl_cell [file join $dir $knurl_cell.mag]
     file mkdir [file dirname $done]
     set f [open $done w]
     puts $f "width_um [dict get $plan width]"
