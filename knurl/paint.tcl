@@ -32,8 +32,15 @@ namespace eval knurl::paint {
     variable pad_y_um        1.16   ;# centre of every gate's poly contact, between the diffusion rows
     variable pad_w_um        0.27   ;# licon 0.17 + 2 x 0.05 (licon.8)
     variable pad_h_um        0.33   ;# licon 0.17 + 2 x 0.08 (licon.8a)
-    variable row_h_um        0.26   ;# a routing row: via1 0.15 + 2 x 0.055 (via.4a, m2 enclosure)
-    variable rows_y_um       {0.52 0.92 1.32 1.72 2.12}  ;# met1 rows between the rails, 0.40 pitch
+    variable row_h_um        0.26   ;# a met1 row: via1 0.15 + 2 x 0.055 (via.4a)
+    variable row2_h_um       0.28   ;# a met2 row: via2's contact area, 0.20 + 2 x 0.04 (via2.4)
+    variable rows_y_um       {0.52 0.94 1.36 1.78 2.20}  ;# rows between the rails, 0.42 pitch
+    variable rows3           {0 2 4} ;# rows that met3 may use: 0.33 um wide, 0.30 apart (met3.1, met3.2)
+    variable row3_h_um       0.33   ;# via2 0.20 + 2 x 0.065 (met3 enclosure, via2.5)
+    variable via2_um         0.28   ;# Magic's via2 contact area
+    variable pad2_half_um    0.185  ;# half a met2 pad under via2: 0.20/2 + 0.085 (via2.4a)
+    variable m3_space_um     0.30   ;# met3.2
+    variable seg3_min_um     0.80   ;# least met3 length, for met3.6 (0.24 um2)
     variable pad_half_um     0.16   ;# half a row pad along x: via1 0.15/2 + 0.085 (via.5a)
     variable m1_space_um     0.14   ;# met1.2
     variable m2_space_um     0.14   ;# met2.2
@@ -299,6 +306,7 @@ proc knurl::paint::route {placed ports} {
 # overlap. Bounded by a count of steps, never by time; deterministic.
 proc knurl::paint::route_search {segs ports} {
     variable rows_y_um
+    variable rows3
     variable long_net_um
     variable search_steps
     variable search_best
@@ -310,9 +318,13 @@ proc knurl::paint::route_search {segs ports} {
         if {$net in $ports} {
             for {set r 0} {$r < $nrows} {incr r} { lappend slots [list met1 $r] }
         } else {
-            set first [expr {$xb - $xa > $long_net_um ? {met2 met1} : {met1 met2}}]
+            # met3 last: it is the block router's layer over the cell.
+            set first [expr {$xb - $xa > $long_net_um ? {met2 met1 met3} : {met1 met2 met3}}]
             foreach layer $first {
-                for {set r 0} {$r < $nrows} {incr r} { lappend slots [list $layer $r] }
+                for {set r 0} {$r < $nrows} {incr r} {
+                    if {$layer eq "met3" && $r ni $rows3} continue
+                    lappend slots [list $layer $r]
+                }
             }
         }
         lappend items [list $net $x1 $x2 $xa $xb $slots]
@@ -321,8 +333,11 @@ proc knurl::paint::route_search {segs ports} {
     set search_steps 0
     set search_best 0
     set occ [dict create]
-    for {set r 0} {$r < $nrows} {incr r} { dict set occ met1/$r {}; dict set occ met2/$r {} }
-    set result [search_place $items 0 $occ {}]
+    for {set r 0} {$r < $nrows} {incr r} {
+        foreach layer {met1 met2 met3} { dict set occ $layer/$r {} }
+    }
+    set result [best_fit $items $occ]
+    if {$result eq ""} { set result [search_place $items 0 $occ {}] }
     if {$result eq ""} {
         lassign [lindex $items $search_best] net x1 x2
         error "knurl::paint: the rows cannot hold every segment ($search_best of [llength $items] placed at the deepest; net '$net' at x [format %.2f $x1] to [format %.2f $x2] um found no row; $search_steps steps); reorder the stacks"
@@ -330,33 +345,139 @@ proc knurl::paint::route_search {segs ports} {
     return $result
 }
 
+# The first try: left to right, each segment on the feasible row whose last piece
+# ends nearest before it (best fit, the left-edge rule), which leaves the fewest holes.
+# Returns "" when a segment finds no row.
+proc knurl::paint::best_fit {items occ} {
+    variable search_best
+    set result {}
+    set i 0
+    foreach it $items {
+        lassign $it net x1 x2 xa xb slots
+        set best ""
+        set best_gap 1e9
+        foreach slot $slots {
+            lassign $slot layer r
+            set placed [try_slot $occ $it $slot]
+            if {$placed eq ""} continue
+            # the gap between this segment and the nearest piece to its left on the row
+            set gap 1e9
+            foreach iv [dict get $occ $layer/$r] {
+                lassign $iv a b
+                if {$b <= $x1 && $x1 - $b < $gap} { set gap [expr {$x1 - $b}] }
+            }
+            if {$gap < $best_gap - 1e-9} { set best_gap $gap; set best $placed }
+        }
+        if {$best eq ""} {
+            if {$i > $search_best} { set search_best $i }
+            return ""
+        }
+        lassign $best occ seg
+        lappend result $seg
+        incr i
+    }
+    return $result
+}
+
+# Place one segment on one slot if it fits: returns {new_occupancy segment} or "".
+# A met2 or met3 piece reaches each of its terminal columns through a via stack on some
+# row k (the piece's own row first, then the nearest): met1 under via1 and, for met3,
+# met2 under via2, free on row k at that column; where k is not the piece's row, a
+# vertical jog of the piece's layer joins the two at that column, and must be free on
+# every row it crosses. The column's li1 stub reaches row k.
+# The segment is {net layer row x1 x2 xa xb ka kb}: ka and kb are the landing rows.
+proc knurl::paint::try_slot {occ it slot} {
+    variable rows3
+    variable pad_half_um
+    variable pad2_half_um
+    variable m1_space_um
+    variable m3_space_um
+    variable seg3_min_um
+    variable rows_y_um
+    lassign $it net x1 x2 xa xb
+    lassign $slot layer r
+    set space $m1_space_um
+    if {$layer eq "met3"} {
+        set space $m3_space_um
+        # past the via2 at each end by its met3 enclosure (met3.4): the pad, not the row
+        set x1 [on_grid [expr {min($x1, $xa - $pad2_half_um)}]]
+        set x2 [on_grid [expr {max($x2, $xb + $pad2_half_um)}]]
+        if {$x2 - $x1 < $seg3_min_um} {
+            set mid [expr {($x1 + $x2) / 2.0}]
+            set x1 [on_grid [expr {$mid - $seg3_min_um / 2.0}]]
+            set x2 [on_grid [expr {$mid + $seg3_min_um / 2.0}]]
+        }
+    }
+    if {![fits [dict get $occ $layer/$r] $x1 $x2 $space $net]} { return "" }
+    set landing [dict create]
+    if {$layer eq "met1"} {
+        foreach x [list $xa $xb] { dict set landing $x $r }
+    } else {
+        set nrows [llength $rows_y_um]
+        set jog_half [expr {$layer eq "met2" ? $pad_half_um : $pad2_half_um}]
+        foreach x [expr {$xa == $xb ? [list $xa] : [list $xa $xb]}] {
+            set found ""
+            foreach k [rows_by_distance $r $nrows] {
+                # met3 lands only on met3's own rows: a piece between them would stand
+                # closer than met3.2 to the rows beside it
+                if {$layer eq "met3" && $k ni $rows3} continue
+                set o2 $occ
+                set ok 1
+                set pads [list met1 $pad_half_um]
+                if {$layer eq "met3"} { lappend pads met2 $pad2_half_um }
+                foreach {pl ph} $pads {
+                    set pa [expr {$x - $ph}]
+                    set pb [expr {$x + $ph}]
+                    if {![fits [dict get $o2 $pl/$k] $pa $pb $m1_space_um $net]} { set ok 0; break }
+                    dict lappend o2 $pl/$k [list $pa $pb $net]
+                }
+                if {!$ok} continue
+                # the jog on the piece's layer, over every row from k to r but r itself
+                set lo [expr {min($k, $r)}]
+                set hi [expr {max($k, $r)}]
+                for {set j $lo} {$j <= $hi && $ok} {incr j} {
+                    if {$j == $r} continue
+                    set ja [expr {$x - $jog_half}]
+                    set jb [expr {$x + $jog_half}]
+                    if {![fits [dict get $o2 $layer/$j] $ja $jb $space $net]} { set ok 0; break }
+                    dict lappend o2 $layer/$j [list $ja $jb $net]
+                }
+                if {!$ok} continue
+                set found $k
+                set occ $o2
+                break
+            }
+            if {$found eq ""} { return "" }
+            dict set landing $x $found
+        }
+    }
+    dict lappend occ $layer/$r [list $x1 $x2 $net]
+    return [list $occ [list $net $layer $r $x1 $x2 $xa $xb [dict get $landing $xa] [dict get $landing $xb]]]
+}
+
+# Rows in order of distance from r (r first, then the lower before the upper).
+proc knurl::paint::rows_by_distance {r nrows} {
+    set out [list $r]
+    for {set d 1} {$d < $nrows} {incr d} {
+        if {$r - $d >= 0} { lappend out [expr {$r - $d}] }
+        if {$r + $d < $nrows} { lappend out [expr {$r + $d}] }
+    }
+    return $out
+}
+
 proc knurl::paint::search_place {items i occ result} {
     variable search_steps
     variable search_best
     variable route_steps_max
-    variable pad_half_um
-    variable m1_space_um
     if {$i >= [llength $items]} { return $result }
     if {$i > $search_best} { set search_best $i }
-    lassign [lindex $items $i] net x1 x2 xa xb slots
-    foreach slot $slots {
+    set it [lindex $items $i]
+    foreach slot [lindex $it 5] {
         if {[incr search_steps] > $route_steps_max} { return "" }
-        lassign $slot layer r
-        if {![fits [dict get $occ $layer/$r] $x1 $x2 $m1_space_um $net]} continue
-        set o2 $occ
-        if {$layer eq "met2"} {
-            # Each end needs a met1 pad on the same row for its via1.
-            set ok 1
-            foreach x [lsort -unique [list $xa $xb]] {
-                set a [expr {$x - $pad_half_um}]
-                set b [expr {$x + $pad_half_um}]
-                if {![fits [dict get $o2 met1/$r] $a $b $m1_space_um $net]} { set ok 0; break }
-                dict lappend o2 met1/$r [list $a $b $net]
-            }
-            if {!$ok} continue
-        }
-        dict lappend o2 $layer/$r [list $x1 $x2 $net]
-        set found [search_place $items [expr {$i + 1}] $o2 [linsert $result end [list $net $layer $r $x1 $x2 $xa $xb]]]
+        set placed [try_slot $occ $it $slot]
+        if {$placed eq ""} continue
+        lassign $placed o2 seg
+        set found [search_place $items [expr {$i + 1}] $o2 [linsert $result end $seg]]
         if {$found ne ""} { return $found }
     }
     return ""
@@ -394,6 +515,10 @@ proc knurl::paint::shapes {sizing placed routes} {
     variable pad_w_um
     variable pad_h_um
     variable row_h_um
+    variable row2_h_um
+    variable row3_h_um
+    variable via2_um
+    variable pad2_half_um
     variable rows_y_um
     variable pad_half_um
     set W [dict get $placed width]
@@ -468,10 +593,9 @@ proc knurl::paint::shapes {sizing placed routes} {
     # The rows that each terminal column reaches: every segment ending there.
     set col_rows [dict create]
     foreach sg $routes {
-        lassign $sg net layer r x1 x2 xa xb
-        foreach x [lsort -unique [list $xa $xb]] {
-            dict lappend col_rows [format %.3f $x] [lindex $rows_y_um $r]
-        }
+        lassign $sg net layer r x1 x2 xa xb ka kb
+        dict lappend col_rows [format %.3f $xa] [lindex $rows_y_um $ka]
+        dict lappend col_rows [format %.3f $xb] [lindex $rows_y_um $kb]
     }
     set ch [expr {$licon_um / 2.0}]
     # A stub reaches down/up to these bounds from a contact that is not a rail's.
@@ -511,15 +635,34 @@ proc knurl::paint::shapes {sizing placed routes} {
     set rh [expr {$row_h_um / 2.0}]
     set mh [expr {$mcon_um / 2.0}]
     set vh [expr {$via1_um / 2.0}]
+    set r2h [expr {$row2_h_um / 2.0}]
+    set r3h [expr {$row3_h_um / 2.0}]
+    set v2h [expr {$via2_um / 2.0}]
     foreach sg $routes {
-        lassign $sg net layer r x1 x2 xa xb
-        set y [lindex $rows_y_um $r]
-        lappend s [list [expr {$layer eq "met1" ? "metal1" : "metal2"}] $x1 [expr {$y - $rh}] $x2 [expr {$y + $rh}]]
-        foreach x [lsort -unique [list $xa $xb]] {
+        lassign $sg net layer r x1 x2 xa xb ka kb
+        set yr [lindex $rows_y_um $r]
+        switch -- $layer {
+            met1 { lappend s [list metal1 $x1 [expr {$yr - $rh}] $x2 [expr {$yr + $rh}]] }
+            met2 { lappend s [list metal2 $x1 [expr {$yr - $r2h}] $x2 [expr {$yr + $r2h}]] }
+            met3 { lappend s [list metal3 $x1 [expr {$yr - $r3h}] $x2 [expr {$yr + $r3h}]] }
+        }
+        foreach x [expr {$xa == $xb ? [list $xa] : [list $xa $xb]}] k [expr {$xa == $xb ? [list $ka] : [list $ka $kb]}] {
+            set y [lindex $rows_y_um $k]
+            if {$k != $r} {
+                # the jog from the landing row to the piece's row, on the piece's layer
+                set jh [expr {$layer eq "met2" ? $pad_half_um : $pad2_half_um}]
+                set jy1 [expr {min($y, $yr) - ($layer eq "met2" ? $r2h : $r3h)}]
+                set jy2 [expr {max($y, $yr) + ($layer eq "met2" ? $r2h : $r3h)}]
+                lappend s [list [expr {$layer eq "met2" ? "metal2" : "metal3"}] [expr {$x - $jh}] $jy1 [expr {$x + $jh}] $jy2]
+            }
             lappend s [list mcon [expr {$x - $mh}] [expr {$y - $mh}] [expr {$x + $mh}] [expr {$y + $mh}]]
-            if {$layer eq "met2"} {
+            if {$layer in {met2 met3}} {
                 lappend s [list metal1 [expr {$x - $pad_half_um}] [expr {$y - $rh}] [expr {$x + $pad_half_um}] [expr {$y + $rh}]]
                 lappend s [list via1 [expr {$x - $vh}] [expr {$y - $vh}] [expr {$x + $vh}] [expr {$y + $vh}]]
+            }
+            if {$layer eq "met3"} {
+                lappend s [list metal2 [expr {$x - $pad2_half_um}] [expr {$y - $r2h}] [expr {$x + $pad2_half_um}] [expr {$y + $r2h}]]
+                lappend s [list via2 [expr {$x - $v2h}] [expr {$y - $v2h}] [expr {$x + $v2h}] [expr {$y + $v2h}]]
             }
         }
     }
@@ -611,7 +754,7 @@ proc knurl::paint::emit {cell plan} {
     # Paint in an order where a later layer does not turn an earlier one into
     # something else: wells, diffusion, poly, devices, contacts, li1, metals.
     set order {nwell pwell ndiff pdiff poly nfet nfetlvt pfet pfethvt pfetlvt
-               ndiffc pdiffc polycont locali mcon metal1 via1 metal2}
+               ndiffc pdiffc polycont locali mcon metal1 via1 metal2 via2 metal3}
     foreach layer $order {
         foreach sh [dict get $plan shapes] {
             lassign $sh lay x1 y1 x2 y2
