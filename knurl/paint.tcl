@@ -71,13 +71,19 @@ proc knurl::paint::magic_type {type} {
     }
 }
 
-# Distance from a node column to the centre of an adjacent gate of length l_um.
+# Distance from a node column to the centre of an adjacent gate of length l_um: the li1
+# pitch, the licon-to-gate rule, and room for a neighbour's wider diffusion (which ends
+# diff_end_um past the node) to stop 0.075 um (poly.4's distance) short of this gate, so
+# that the gate's width is its own W. (A first version let the wider diffusion of a long-L
+# pair reach 5 nm into the gate; tests/paint_bounds.tcl's seed draws found it in LVS.)
 proc knurl::paint::node_gate_um {l_um} {
     variable col_pitch_um
     variable licon_um
     variable licon_gate_um
+    variable diff_end_um
     set need [expr {$licon_um / 2.0 + $licon_gate_um + $l_um / 2.0}]
-    return [on_grid [expr {max($col_pitch_um, $need)}]]
+    set step [expr {$diff_end_um + 0.075 + $l_um / 2.0}]
+    return [on_grid [expr {max($col_pitch_um, $need, $step)}]]
 }
 
 # --- the planner -----------------------------------------------------------------------
