@@ -74,29 +74,37 @@ proc knurl::dict::load {path} {
 # unvalidated. Fails, naming the file, when the file is missing, its script fails or it
 # sets no `sizing`.
 proc knurl::dict::read_file {path} {
+    return [read_variable $path sizing "sizing dict"]
+}
+
+# Evaluate a Tcl script file of knurl's (a sizing dict, a layout script) in a safe
+# interpreter and return the variable `var` that it sets. `what` names the kind of file
+# in the messages. Fails, naming the file, when the file is missing or unreadable, its
+# script fails or it sets no `var`.
+proc knurl::dict::read_variable {path var what} {
     if {![file isfile $path]} {
-        fail "$path: no such sizing dict file"
+        fail "$path: no such $what file"
     }
     if {[catch {open $path r} chan]} {
-        fail "$path: cannot read the sizing dict file: $chan"
+        fail "$path: cannot read the $what file: $chan"
     }
     set script [read $chan]
     close $chan
     set child [interp create -safe]
     try {
         if {[catch {$child eval $script} message]} {
-            fail "$path: the sizing dict script fails: $message"
+            fail "$path: the $what script fails: $message"
         }
-        if {![$child eval {info exists sizing}]} {
-            fail "$path: the script sets no variable 'sizing'"
+        if {![$child eval [list info exists $var]]} {
+            fail "$path: the script sets no variable '$var'"
         }
-        if {[catch {$child eval {set sizing}} sizing]} {
-            fail "$path: cannot read 'sizing': $sizing"
+        if {[catch {$child eval [list set $var]} value]} {
+            fail "$path: cannot read '$var': $value"
         }
     } finally {
         interp delete $child
     }
-    return $sizing
+    return $value
 }
 
 # Validate a sizing dict; `source` names its file in every message. Returns the dict

@@ -830,22 +830,7 @@ proc knurl::paint::save_mag {cell path} {
 # stacks from left to right, each a list of series devices of one type. It runs in a
 # safe interpreter, like the sizing dict.
 proc knurl::paint::read_layout {path} {
-    if {![file readable $path]} { error "knurl::paint: no layout script $path" }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    set child [interp create -safe]
-    try {
-        if {[catch {$child eval $text} message]} {
-            error "knurl::paint: $path: $message"
-        }
-        if {![$child eval {info exists stacks}]} {
-            error "knurl::paint: $path sets no variable 'stacks'"
-        }
-        return [$child eval {set stacks}]
-    } finally {
-        interp delete $child
-    }
+    return [knurl::dict::read_variable $path stacks "layout script"]
 }
 
 # Write the cell's LEF abstract with Magic, with a first line that names its generator:

@@ -97,7 +97,7 @@ test paint-bestfit-2 {the nearer end on row 0 wins} -body {
 # The layout script: a missing, garbled or empty one fails.
 test paint-layout-1 {a missing layout script fails} -body {
     knurl::paint::read_layout [file join $cases no_such.layout.tcl]
-} -returnCodes error -match glob -result {*no layout script*}
+} -returnCodes error -match glob -result {*no such layout script file*}
 test paint-layout-2 {a garbled layout script fails} -body {
     knurl::paint::read_layout [makeFile "set stacks \{\{MN\}" garbled.layout.tcl]
 } -returnCodes error -match glob -result {*garbled.layout.tcl:*}
