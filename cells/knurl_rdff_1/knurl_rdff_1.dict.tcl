@@ -3,28 +3,51 @@
 # Fig. 4). It is the one source of the circuit: knurl::cdl writes knurl_rdff_1.cdl from
 # it and the layout script reads its sizes. Sizes in um; w is one finger's width.
 #
-# Devices are listed by function, in the painter's default reading order:
-#   clk     ckn = inv(CLK), ckp = inv(ckn); rstb = inv(RESTORE)
+# Devices are listed by function, in the painter's default reading order; each group is
+# one coordinate of the optimiser. Why each is sized as it is:
+#   clk     ckn = inv(CLK), ckp = inv(ckn); rstb = inv(RESTORE). Each clock inverter
+#           drives about ten gates of the latches, the comparator and the detector.
 #   master  the master latch (transparent while CLK is low) with the restore mux merged
-#           into its input stage: m = !D, or m = sh = !(shadow's D) while RESTORE is high;
-#           mb = inv(m); feedback tri-inverter enabled while CLK is high
+#           into its input stage: m = !D, or m = sh (the shadow's !D) while RESTORE is
+#           high; mb = inv(m); feedback tri-inverter enabled while CLK is high. The
+#           three-high input stacks are wide; the clocked feedback is minimum size.
 #   slave   tri-inverter from mb (transparent while CLK is high) onto the slave node s;
-#           sb = inv(s); feedback tri-inverter enabled while CLK is low
-#   qdrv    Q = inv(s), the drive-1 output
-#   dly     the shadow's delayed clock: cd1 = inv(ckp), ckd = inv(cd1), long L, so that
-#           the shadow latch closes later than its own setup after CLK falls (design
-#           review, finding 1)
+#           sb = inv(s); feedback tri-inverter enabled while CLK is low. sb also feeds
+#           the comparator, so its trip point sets the comparator's ambiguous band.
+#   qdrv    Q = inv(s), the drive-1 output: on-currents within 20% of the kit's inv_1
+#           devices (nfet_01v8 0.65, pfet_01v8_hvt 1.0) at tt.
+#   dly     the shadow's delayed clock: cd1 = inv(ckp), ckd = inv(cd1), so that the
+#           shadow latch closes later than its own setup after CLK falls (design review,
+#           finding 1). cd1's long-L pfet sets the delay of the slow capture (sh rising
+#           through the three-pfet stack, which cd1 closes). ckd's nfet is short so that
+#           ckd falls soon after cd1 rises: the nfet side then closes no later than it
+#           must, which keeps the hold after CLK falls short.
 #   shadow  the shadow latch (transparent while ckd is high and RESTORE is low): input
 #           tri-inverter with the three-pfet stack D/cd1/RESTORE, shb = inv(sh), feedback
-#           tri-inverter enabled while ckd is low or RESTORE is high
+#           tri-inverter enabled while ckd is low or RESTORE is high.
 #   comp    semidynamic XOR comparator on the error node en, evaluating while CLK is low
-#           and cd1 is high (shadow closed): sbb = inv(sb); branches sbb.shb and sb.sh
-#   pskew   ps = inv(s), p-skewed: strong pfet, weak long-L nfet (high trip point)
-#   nskew   ns = inv(s), n-skewed: strong nfet, weak long-L hvt pfet (low trip point)
-#   det     nsb = inv(ns) and the metastability detector's stack ckp.ps.nsb on en,
-#           evaluating while CLK is high
-#   keeper  the weak long-L half-latch pfet that ERROR gates
-#   errdrv  precharge of en (PRE_N low) and ERROR = inv(en)
+#           and cd1 is high (shadow closed): sbb = inv(sb); branches sbb.shb and sb.sh.
+#           Minimum-size fast devices: it must beat the keeper at once on a real error.
+#   pskew   ps = inv(s), p-skewed (high trip point): three wide pfet_01v8 fingers against
+#           one minimum nfet_01v8. The skew is by threshold and width, not by a long L:
+#           a long-L weak side is slow, and the time a skewed inverter takes in its weak
+#           direction is the time for which a normal transition of s turns the whole
+#           detector stack on.
+#   nskew   ns = inv(s), n-skewed (low trip point): three nfet_01v8_lvt fingers against
+#           one pfet_01v8_hvt of L 0.25 (the kit's ss model refuses pfet_01v8_hvt of
+#           W 0.42 at L 0.5 and 0.6 in its parameter check, so no longer L was used).
+#   det     nsb = inv(ns), with a low trip point so that nsb falls early as ns rises;
+#           the metastability detector's stack ckp.ps.nsb on en, evaluating while CLK is
+#           high. Its ckp device is a long-L nfet_01v8 that limits the stack's current:
+#           every normal transition of s crosses the detection band, and a minimum-L
+#           stack discharged en and latched a false ERROR on every falling s. The ps and
+#           nsb devices are short lvt devices so that the band's edges stay sharp.
+#   keeper  the weak long-L half-latch pfet that ERROR gates: weak enough that the
+#           detector stack beats it across the detection band, strong enough to restore
+#           the charge that a normal transition of s takes from en within the cycle.
+#   errdrv  precharge of en (PRE_N low) and ERROR = inv(en), with a low trip point
+#           (strong nfet, weak hvt pfet) so that the dip of en in a normal cycle stays
+#           far above it.
 #
 # Nets: s and sh carry !D; the comparator conducts when they differ. Inner nets of the
 # stacks: pa pb pm nm na nb (master input), mfp mfn (master feedback), slp sln (slave
@@ -38,8 +61,9 @@ set sizing {
         closing on a locally delayed falling clock edge, a semidynamic XOR comparator
         (negative phase) and a skewed-inverter metastability detector (positive phase)
         sharing the error node en, a precharge pfet (PRE_N low) and a weak half-latch
-        keeper; ERROR = inv(en). These sizes are a hand sizing proven at schematic level
-        in ngspice; they are the starting point that tuning must later beat.}
+        keeper; ERROR = inv(en). These sizes are a hand sizing, checked at schematic level
+        in ngspice (benches/rdff1_schematic_tt.sp); they are the starting point that
+        tuning must later beat.}
     ports  {D CLK RESTORE PRE_N Q ERROR VPWR VGND VPB VNB}
     probes {s sh en ckd}
     devices {
