@@ -43,6 +43,16 @@ namespace eval knurl::slice {
     variable ndiff_um       {0.375 0.885}
     variable pdiff_um       {1.485 2.35}
 
+    # Horizontal routing rows inside a cell: centres of the met1 and met2 rows between
+    # the rails (0.42 um pitch: a 0.28 um met2 row and its 0.14 um space, met2.1/met2.2;
+    # the lowest and highest keep 0.14 um from the 0.48 um rails), the rows that met3 may
+    # use (0.33 um wide, 0.30 um apart: met3.1/met3.2), and the height of every gate's
+    # poly contact, in the gap between the diffusion rows (licon 0.19 um from ndiff,
+    # licon.14; 0.235 um from pdiff, licon.9 + psdm.5a).
+    variable rows_y_um      {0.52 0.94 1.36 1.78 2.20}
+    variable rows_met3      {0 2 4}
+    variable gate_contact_y_um 1.16
+
     # Vertical met2 tracks of the slice: pitch 0.46 um, offset 0.23 um. Shared lines
     # CLK, RESTORE, PRE_N, and eight separate ERR0..ERR7 to the restore generator
     # (ERROR outputs are static drivers and are never joined).

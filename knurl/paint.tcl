@@ -29,13 +29,13 @@ namespace eval knurl::paint {
     variable diff_gap_um     0.27   ;# difftap.3
     variable endcap_um       0.13   ;# poly.8: poly past diffusion
     variable li_encl_um      0.08   ;# li.5: li1 past licon, one direction
-    variable pad_y_um        1.16   ;# centre of every gate's poly contact, between the diffusion rows
+    variable pad_y_um        $knurl::slice::gate_contact_y_um
     variable pad_w_um        0.27   ;# licon 0.17 + 2 x 0.05 (licon.8)
     variable pad_h_um        0.33   ;# licon 0.17 + 2 x 0.08 (licon.8a)
     variable row_h_um        0.26   ;# a met1 row: via1 0.15 + 2 x 0.055 (via.4a)
     variable row2_h_um       0.28   ;# a met2 row: via2's contact area, 0.20 + 2 x 0.04 (via2.4)
-    variable rows_y_um       {0.52 0.94 1.36 1.78 2.20}  ;# rows between the rails, 0.42 pitch
-    variable rows3           {0 2 4} ;# rows that met3 may use: 0.33 um wide, 0.30 apart (met3.1, met3.2)
+    variable rows_y_um       $knurl::slice::rows_y_um  ;# the template's routing rows
+    variable rows3           $knurl::slice::rows_met3  ;# the rows that met3 may use
     variable row3_h_um       0.33   ;# via2 0.20 + 2 x 0.065 (met3 enclosure, via2.5)
     variable via2_um         0.28   ;# Magic's via2 contact area
     variable pad2_half_um    0.185  ;# half a met2 pad under via2: 0.20/2 + 0.085 (via2.4a)
