@@ -91,10 +91,20 @@ proc start_case {root cell case sizing} {
 
 proc case_verdict {root cell case} {
     set report [file join $root build bounds $cell $case build signoff $cell-$case report.json]
+    return [report_verdict $report $cell $case]
+}
+
+# The verdict of one report.json: pass when drc and lvs both pass, or are open on items
+# that the worker's pending list holds; fail, with why, on anything else: a missing or
+# unreadable report, a check missing from it, a failed or errored check.
+proc report_verdict {report cell case} {
     if {![file exists $report]} { return [list fail "no report.json (paint or signoff did not run)"] }
     set f [open $report]
-    set r [json::json2dict [read $f]]
+    set text [read $f]
     close $f
+    if {[catch {json::json2dict $text} r] || [catch {dict size $r}]} {
+        return [list fail "report.json is not readable JSON"]
+    }
     set why {}
     foreach check {drc lvs} {
         if {![dict exists $r checks $check status]} {
@@ -129,6 +139,9 @@ proc listed_misses {root} {
     close $f
     return $listed
 }
+
+# The run itself, when this file is the script (tests/bounds.test sources it for its procs).
+if {[info exists ::paint_bounds_no_main]} return
 
 set cells $argv
 if {$cells eq ""} {
