@@ -178,6 +178,20 @@ proc knurl::dict::nets {sizing} {
     return $nets
 }
 
+# The signal ports that a source or drain drives (the outputs), in the devices' order;
+# every other signal port is an input. Supplies and bodies are neither.
+proc knurl::dict::outputs {sizing} {
+    set ports [ports $sizing]
+    set out {}
+    dict for {name device} [dict get $sizing devices] {
+        foreach terminal {d s} {
+            set net [dict get $device $terminal]
+            if {$net in $ports && $net ni {VPWR VGND VPB VNB} && $net ni $out} { lappend out $net }
+        }
+    }
+    return $out
+}
+
 # A dict from each net that a device terminal uses to its uses, each {device terminal},
 # in the devices' order and d g s b within a device.
 proc knurl::dict::net_uses {sizing} {

@@ -43,7 +43,6 @@ namespace eval knurl::paint {
     variable seg3_min_um     0.80   ;# least met3 length, for met3.6 (0.24 um2)
     variable pad_half_um     0.16   ;# half a row pad along x: via1 0.15/2 + 0.085 (via.5a)
     variable m1_space_um     0.14   ;# met1.2
-    variable m2_space_um     0.14   ;# met2.2
     variable seg_min_um      0.46   ;# least segment length, for met1.6 / met2.6 area
     variable mcon_pitch_min_um 0.36 ;# two mcon of one row: 0.17 + 0.19 (ct.2)
     variable long_net_um     4.0    ;# a net longer than this tries met2 first
@@ -499,16 +498,6 @@ proc knurl::paint::fits {intervals x1 x2 space {net ""}} {
     return 1
 }
 
-proc knurl::paint::occupancy_text {occ} {
-    set out {}
-    dict for {key ivs} $occ {
-        set nets {}
-        foreach iv $ivs { lappend nets [lindex $iv 2] }
-        lappend out "$key: [lsort -unique $nets]"
-    }
-    return [join $out "; "]
-}
-
 # Build the full list of shapes: {layer x1 y1 x2 y2} in um, plus labels
 # {layer x1 y1 x2 y2 text port_index}. The shapes use Magic's layer names.
 proc knurl::paint::shapes {sizing placed routes} {
@@ -728,15 +717,7 @@ proc knurl::paint::plan {sizing stacks} {
     set routes [route $placed [dict get $sizing ports]]
     set sh [shapes $sizing $placed $routes]
     dict set sh routes $routes
-    # Outputs: ports that a source or drain drives; the others are inputs.
-    set outputs {}
-    dict for {name dv} [dict get $sizing devices] {
-        foreach t {d s} {
-            set n [dict get $dv $t]
-            if {$n in [dict get $sizing ports] && $n ni {VPWR VGND VPB VNB}} { lappend outputs $n }
-        }
-    }
-    dict set sh outputs [lsort -unique $outputs]
+    dict set sh outputs [knurl::dict::outputs $sizing]
     dict set sh placed $placed
     return $sh
 }

@@ -202,4 +202,8 @@ test dict-probe-2 {a probe that names no net fails} -body {
     inv_with probes {Y slave}
 } -returnCodes error -match glob -result {*inv.dict.tcl: probes: slave names no net of the cell}
 
+test dict-outputs-1 {outputs: the signal ports on a source or drain; inputs and supplies are not} -body {
+    knurl::dict::outputs [knurl::dict::load [file join $cases inv.dict.tcl]]
+} -result {Y}
+
 cleanupTests
