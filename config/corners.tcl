@@ -1,6 +1,9 @@
-# config/corners.tcl: the corners that knurl simulates (architecture, section 4).
-# The locked limits (signoff/knurl.limits.toml) carry CI's corners for `signoff`;
-# tests/corners.test holds them equal to ci_names here.
+# ------------------------------------------------------------------------------
+# config/corners.tcl
+# Process, voltage and temperature corners.
+# ------------------------------------------------------------------------------
+# The locked limits carry CI's corners for signoff; tests/corners.test holds them equal
+# to ci_names here. ff, sf and fs have no run yet (signoff/pending, plan:corners:ff_sf_fs).
 
 namespace eval knurl::corners {
     # name  process  vdd_v  temp_c
@@ -12,10 +15,10 @@ namespace eval knurl::corners {
         fs  fs  1.80   25
     }
 
-    # CI and the tuning loop run these; `make corners` runs the rest.
+    # Run by CI and the loop
     variable ci_names {tt ss}
 
-    # Every corner's name, in the table's order.
+    # Names in table order
     proc names {} {
         variable table
         set names {}
@@ -23,18 +26,17 @@ namespace eval knurl::corners {
         return $names
     }
 
-    # The corners that CI and the loop run.
     proc ci_names {} {
         variable ci_names
         return $ci_names
     }
 
-    # One corner as a dict: name process vdd_v temp_c.
+    # One corner as a dict
     proc get {name} {
         variable table
-        foreach {n process vdd_v temp_c} $table {
-            if {$n eq $name} {
-                return [dict create name $n process $process vdd_v $vdd_v temp_c $temp_c]
+        foreach {corner process vdd_v temp_c} $table {
+            if {$corner eq $name} {
+                return [dict create name $corner process $process vdd_v $vdd_v temp_c $temp_c]
             }
         }
         error "knurl::corners::get: no corner '$name' in config/corners.tcl (corners: [names])"

@@ -1,15 +1,15 @@
-# config/slice.tcl: the template that every knurl cell and the register slice share
-# (architecture, section 3). knurl states these numbers; they are not the kit's
-# standard-cell template, and no knurl cell carries areaid.sc, so the full rules hold.
-# The painter (knurl/paint.tcl) and the dict validator read every number from here;
-# nothing else hard-codes them. All lengths in um.
+# ------------------------------------------------------------------------------
+# config/slice.tcl
+# Cell template shared by every knurl cell.
+# ------------------------------------------------------------------------------
+# knurl states these numbers; they are not the kit's standard-cell template. No knurl
+# cell carries areaid.sc, so the full rules hold. All lengths in um.
 
 namespace eval knurl::slice {
     # Row cells sit on the sky130hd site so that a block can place them beside kit cells.
     variable site_name      unithd
     variable site_w_um      0.46
     variable site_h_um      2.72
-    variable bit_h_um       2.72
 
     # Supply rails: met1, 0.48 um wide, centred on y = 0 (VGND) and y = 2.72 (VPWR);
     # li1 rails under them, full width, as the kit's cells; rail contacts (mcon, and
@@ -28,9 +28,9 @@ namespace eval knurl::slice {
     variable nsdm_um        {-0.19 1.015}
     variable psdm_um        {1.355 2.91}
 
-    # The kit cells' hvtp band, which meets our side edges at every abutment: our
-    # pfet_01v8 and lvtn shapes keep the hvtp and lvtn rules' distances from a side edge.
-    variable kit_hvtp_um    {1.25 2.72}
+    # The kit cells' hvtp band (y 1.25 to 2.72 um, to their side edges) meets our side
+    # edges at every abutment: our pfet_01v8 and lvtn shapes keep the hvtp and lvtn
+    # rules' distances from a side edge.
     variable edge_keepout_um 0.70
 
     # Diffusion rows (the widest finger that fits the row follows from these). Each row
@@ -53,15 +53,10 @@ namespace eval knurl::slice {
     variable rows_met3      {0 2 4}
     variable gate_contact_y_um 1.16
 
-    # Vertical met2 tracks of the slice: pitch 0.46 um, offset 0.23 um. Shared lines
-    # CLK, RESTORE, PRE_N, and eight separate ERR0..ERR7 to the restore generator
-    # (ERROR outputs are static drivers and are never joined).
-    variable met2_pitch_um  0.46
-    variable met2_offset_um 0.23
+    # Shared met2 lines of the register slice, which reads them when it is built.
+    # ERROR outputs are static drivers and are never joined, so each bit has its own
+    # ERR track to the restore generator.
     variable slice_tracks   {CLK RESTORE PRE_N ERR0 ERR1 ERR2 ERR3 ERR4 ERR5 ERR6 ERR7}
-
-    # Knurl's own well tap, one per bit in the slice (row cells are tapless).
-    variable tap_cell       knurl_tap_1
 
     # Device limits of the full rules (no areaid.sc): least W and L, and the least L of
     # any pfet_01v8_lvt.

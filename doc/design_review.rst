@@ -1,40 +1,262 @@
-Second review of the plan: cases and where they stand
-=====================================================
+..
+   ------------------------------------------------------------------------------
+   doc/design_review.rst
+   Design review findings and what covers each.
+   ------------------------------------------------------------------------------
 
-The cases of the second review of the plan (read from the plan and the specification;
-nothing in them was simulated by the review). Each is entered here in short, with what
-knurl did. A case whose part is not built yet carries its rule into that part's row on
-the open list, ``signoff/pending``, under the key named below. The project's review table
-for the first round is ``docs/review.md``.
+=============================
+knurl design review findings
+=============================
 
-1. **Shadow hold against the wrong falling edge.** A timing tool checks a Razor D's hold
-   against the fall before the launch, so a short path into the shadow window passes with
-   about 2.6 ns of slack when it should fail by 2.4 ns. Not built yet: the block and its
-   constraints. The rule (an SDC check of each Razor D against the fall after launch,
-   positive phase plus shadow hold, with a flop-to-flop case that must fail) stands in
-   ``plan:review2:short_path_sdc``.
+1. Scope
+========
 
-2. **RESTORE races the delayed shadow clock.** knurl_rgen8 evaluating from the undelayed
-   fall can raise RESTORE before another bit's shadow latch has closed on its delayed
-   clock, and its release can reopen a latch. Not built yet: knurl_rgen8. The rule (its
-   evaluation and output latch wait for every shadow latch's delayed close, at every
-   corner; flops and generator benched together for both RESTORE edges) stands in
-   ``plan:review2:restore_race``.
+This is the project's one review table. It holds every finding of the design review of
+the knurl plan (the first round, findings 1 to 11, and the second round on row-cell
+density, findings 12 to 16) and every case of the project's own second review (cases
+R1 to R5). Each row gives the failing case, its severity, the fix or the reason for
+none, the test or run that covers it, and its state.
 
-3. **Rows pass with one direction of D working.** A dead comparator branch or a lost
-   slower D edge passes every behaviour and capture row. Not built yet: the benches. The
-   rule (behaviours and each of the 8 shadow arrivals run with D rising and falling, the
-   worse printed, an arrival counted only when both directions hold) stands in
-   ``plan:review2:both_d_edges``.
+A row is closed only where a test or a run in ``make test`` shows it. An open row names
+its key in ``signoff/pending``, the one list of what is not met.
 
-4. **No fast-corner Liberty though the short-path budget is worst there.** Not built
-   yet: characterisation. The rule (ff Liberty for every cell, knurl_dly_1 included, and
-   the block's short-path checks closed at ff too) stands in
-   ``plan:review2:ff_liberty``.
+Severity is graded as follows.
 
-5. **CI rebuilds the Liberty before judging it.** Already handled in the build:
-   ``make test`` paints the ``.mag`` only and writes no committed view (the LEF goes to
-   ``build/paint/`` and ``bin/knurl views``, run by plain ``make``, installs it), then
-   ``signoff run`` judges the committed views against the fresh layout, and the
-   ``[[rebuilt]]`` entry of ``signoff/knurl.toml`` compares the committed LEF with the
-   one just painted. Characterisation, when it comes, belongs to plain ``make``.
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Severity
+     - Meaning
+   * - high
+     - A cell that is wrong or cannot be placed, or a check that passes a broken design.
+   * - medium
+     - A run that breaks or does not fit its budget, with no wrong cell as a result.
+   * - low
+     - A gap in wording or documents only.
+
+2. First round
+==============
+
+The first round read the plan, the locked limits and the sign-off manual before any
+code was written. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 27 26 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - The shadow latch closes on CLK's own fall, so the capture bench's eighth arrival,
+       at the falling edge, misses its setup and ``shadow_captured`` is 7 at every point.
+     - high
+     - The shadow latch closes on ckd, CLK delayed by the inverters cd1 and ckd (group
+       ``dly`` of the sizing dict). D's longer hold after CLK falls is the short-path
+       budget of knurl_dly_1.
+     - Nothing yet. The capture bench ``benches/rdff1_margins.sp`` is not written.
+     - open, ``knurl:spec:rdff1_shadow_captured``
+   * - 2
+     - Eight workers run signoff from one root under one run name, so each run empties
+       the others' ``build/signoff`` folder and shares ``build/extracted``.
+     - high
+     - Every worker folder is a project root of its own with a configuration of a unique
+       name, and signoff runs there.
+     - ``make test-paint``: ``tests/paint_bounds.tcl`` runs six sizings in parallel, each
+       in ``build/bounds/CELL/CASE`` with its own ``signoff/CELL-CASE.toml``.
+     - closed for the bounds run; the tuning loop's workers are ``plan:optimiser``
+   * - 3
+     - The band sweep reads a latched dynamic node, so ``det_margin_hi`` passes whatever
+       the p-skewed inverter does and an empty band voids the run.
+     - high
+     - Stateless transfer curves with ERROR held at 0 V, CLK high and low, the shadow at
+       0 and at 1, and every figure from vector extremes (an empty band gives -VDD).
+     - Nothing yet. ``benches/rdff1_margins.sp`` is not written.
+     - open, ``knurl:spec:rdff1_det_margin_lo``, ``_hi``
+   * - 4
+     - A shadow latch open in the wrong phase passes when D changes once, and under a
+       layout fault the benches' probes of unlabelled inner nets vanish.
+     - high
+     - D returns to its old value one shadow hold time after the falling edge. Every
+       probe of the sizing dict (s, sh, en, ckd) is labelled on metal in the top cell,
+       and the paint fails when a probe has no metal to label.
+     - Labels: every ``bin/knurl paint``. The capture bench and the wrong-phase fault are
+       not built.
+     - open, ``plan:fault:shadow_wrong_phase``
+   * - 5
+     - Bench and figure names differ from the lock, so the locked rows find no figure,
+       and a figure in volts would pass where a fraction must fail.
+     - high
+     - Benches are corner-free bodies fed from ``{vdd}`` that print the locked names as
+       fractions of VDD.
+     - ``signoff run signoff/knurl.toml``: ``benches/rdff1_behaviour.sp`` prints
+       ``err_late_frac``, ``err_ontime_frac`` and ``restore_ok`` at tt and ss. The
+       margins and keeper benches are not written.
+     - closed for the behaviour rows; the other benches are open under their
+       ``knurl:spec`` rows
+   * - 6
+     - Eight static ERROR drivers joined on one line sit mid-rail when one bit errs,
+       and LVS against ERR0 to ERR7 fails.
+     - high
+     - Eight separate ERR tracks to knurl_rgen8, stated in ``config/slice.tcl``
+       (``slice_tracks``).
+     - Nothing. No part reads ``slice_tracks`` until the slice is painted from it.
+     - open, ``plan:cell:knurl_slice8``
+   * - 7
+     - 7 x 7 setup and hold tables by bisection take over 100 minutes of CI on 2 cores.
+     - medium
+     - Constraint tables 3 x 3, a secant search, rows split across workers, and no
+       characterisation in CI: signoff's arcs check judges the committed Liberty.
+     - ``make test`` runs no characterisation. The characteriser is not built.
+     - open, ``plan:views:liberty``, ``plan:benchmarks``
+   * - 8
+     - A loop point and a whole tune overrun their budgets (50 coordinates, 100
+       candidates a sweep).
+     - medium
+     - The dict's groups are the coordinates (12 in knurl_rdff_1), workers are capped at
+       the core count, and the point budget is measured.
+     - Nothing yet. The optimiser and its benchmark are not built.
+     - open, ``plan:optimiser``, ``plan:benchmarks``
+   * - 9
+     - Each layout fault rebuilt through ``make`` re-characterises, 70 core-minutes a
+       fault.
+     - medium
+     - Each fault builds narrowly (``bin/knurl paint CELL``) and names the spec row that
+       it fails.
+     - Nothing yet. No fault is built.
+     - open, ``plan:fault:*``
+   * - 10
+     - Painting at every corner of the bounds is 2^50 sizings.
+     - medium
+     - A stated set of six sizings: all at minimum, all at maximum and four fixed-seed
+       draws. The validator refuses bounds wider than the template's widest finger.
+     - ``make test-paint`` (the six sizings through signoff's drc and lvs, its verdict
+       taken from signoff's exit status and last line); ``tests/bounds.test``;
+       ``tests/dict.test``, the finger cases.
+     - closed
+   * - 11
+     - With no keeper, the precharge device's own leakage holds the node for 1.2 ms at
+       ss, so the keeper-removed fault passes the clock-stopped hold.
+     - high
+     - A second locked row, ``rdff1_keeper_run``: 200 running cycles at ss with D
+       toggling. The keeper-removed fault names that row.
+     - Nothing yet. ``benches/rdff1_keeper.sp`` is not written.
+     - open, ``knurl:spec:rdff1_keeper_run``, ``plan:fault:keeper_removed``
+
+3. Second round: row-cell density
+=================================
+
+The second round followed the first layout, which was LVS-clean at 83.72 um but failed
+LU.2 and LU.3 as a tapless row cell. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 27 26 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 12
+     - sky130hd's tapcell leaves 59 free sites between taps in inner rows, so a 60-site
+       cell fails detailed placement.
+     - high
+     - A row cell is at most 59 sites (27.14 um); wide cells go in inner rows.
+     - Nothing yet. The painter has no width bar, and the first layout is 182 sites.
+     - open, ``knurl:drc:knurl_rdff_1/LU.2``, ``LU.3``
+   * - 13
+     - An hvt pfet over an lvt nfet fails lvtn.9 with the template's diffusion rows.
+     - high
+     - A pfet_01v8_hvt gate keeps 0.74 um from every nfet_01v8_lvt gate; it pairs with an
+       nfet_01v8 or with no n gate.
+     - Nothing yet. The first painter never shares a column between n and p.
+     - open, ``plan:painter:compact``
+   * - 14
+     - One tap a bit leaves the far diffusion of a 27 um cell about 27 um from a tap in
+       the slice, which fails LU.2.
+     - high
+     - Two taps a bit, one on each side of the Razor cell.
+     - Nothing yet. Neither the tap nor the slice is built.
+     - open, ``plan:cell:knurl_slice8``, ``plan:cell:knurl_tap_1``
+   * - 15
+     - li1 cannot pass a gate contact, so nets cannot run along the cell, and an
+       ordering of the 73 devices still had 6 nets across one column boundary.
+     - medium
+     - met1 rows as many as landings allow, met2 only where met1 runs out (each shape
+       an OBS, clear of the slice's tracks), and a net with no row fails the paint.
+     - The first router fails the paint when a segment finds no row
+       (``tests/paint.test``, paint-route-4). The compact router is not built.
+     - open, ``plan:painter:compact``
+   * - 16
+     - The width bar is below the cell's least width: about 27.7 um (61 sites) with one
+       gate-contact height.
+     - high
+     - The painter counts the least width before placing; over the bar the slice file is
+       relieved (a second gate-contact height), never the bar.
+     - Nothing yet. The count is not built.
+     - open, ``plan:painter:least_width``
+
+4. The project's second review
+==============================
+
+The project's own second review read the plan and the specification. Nothing in it was
+simulated. Its cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 27 26 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - A timing tool checks a Razor D's hold against the fall before launch, so a short
+       path into the shadow window passes with about 2.6 ns of slack where it should fail
+       by 2.4 ns.
+     - high
+     - An SDC check of each Razor D against the fall after launch (positive phase plus
+       shadow hold), with a flop-to-flop case that must fail.
+     - Nothing yet. The block and its constraints are not built.
+     - open, ``plan:review2:short_path_sdc``
+   * - R2
+     - knurl_rgen8 evaluating from the undelayed fall can raise RESTORE before another
+       bit's shadow latch has closed, and its release can reopen a latch.
+     - high
+     - knurl_rgen8 evaluates and opens its output latch only after every shadow latch's
+       delayed close, at every corner; flops and generator benched together.
+     - The behaviour bench holds RESTORE high until 1.25 ns after the recovery cycle's
+       falling edge. knurl_rgen8 is not built.
+     - open, ``plan:review2:restore_race``
+   * - R3
+     - A dead comparator branch or a lost slower D edge passes every behaviour and
+       capture row when only one D direction is run.
+     - medium
+     - Behaviours and each shadow arrival run with D rising and falling, the worse
+       printed.
+     - ``benches/rdff1_behaviour.sp`` runs one late arrival of each direction and prints
+       the worse. The eight arrivals of each direction are not built.
+     - open, ``plan:review2:both_d_edges``
+   * - R4
+     - No fast-corner Liberty, though the short-path budget is worst at ff.
+     - medium
+     - ff Liberty for every cell, knurl_dly_1 included, and the block's short-path checks
+       closed at ff too.
+     - Nothing yet. Characterisation is not built.
+     - open, ``plan:review2:ff_liberty``
+   * - R5
+     - CI rebuilds the Liberty before judging it, so a stale committed view passes.
+     - medium
+     - ``make test`` paints the ``.mag`` only and writes no committed view; signoff judges
+       the committed views against the fresh layout.
+     - ``make test``: the ``[[rebuilt]]`` entry of ``signoff/knurl.toml`` compares the
+       committed LEF with the one just painted.
+     - closed for the LEF; Liberty is ``plan:views:liberty``

@@ -1,13 +1,15 @@
-# knurl/cdl.tcl: writes a cell's CDL (the LVS reference netlist) from its sizing dict
-# (architecture, section 6: dict --knurl::cdl--> CELL.cdl).
+# ------------------------------------------------------------------------------
+# knurl/cdl.tcl
+# Writes a cell's CDL from its sizing dict.
+# ------------------------------------------------------------------------------
 
 package require Tcl 8.6
 package require knurl::dict
 
 namespace eval knurl::cdl {}
 
-# The CDL text of a sizing dict. Fingers are written as parallel devices, m=<nf> with w
-# per finger, because signoff's LVS multiplies by m only; m is left out when nf is 1.
+# Fingers are written as m=NF with w per finger, because signoff's LVS multiplies by m
+# only. m is left out when nf is 1.
 proc knurl::cdl::text {sizing} {
     knurl::dict::validate $sizing "(dict given to knurl::cdl)"
     set cell [dict get $sizing cell]
@@ -28,8 +30,7 @@ proc knurl::cdl::text {sizing} {
     return "[join $lines \n]\n"
 }
 
-# Write the CDL of a sizing dict to path (through a temporary file, so that a failed
-# write leaves no half file).
+# Written through a temporary file, so a failed write leaves no half file.
 proc knurl::cdl::write {sizing path} {
     set text [text $sizing]
     set partial $path.partial
@@ -43,7 +44,7 @@ proc knurl::cdl::write {sizing path} {
     return $path
 }
 
-# A number printed plainly in um: 0.42, 1, 0.15 (never 4.2e-01).
+# Plain um (0.42, 1, never 4.2e-01)
 proc knurl::cdl::number {value} {
     set text [string trimright [format %.6f $value] 0]
     return [string trimright $text .]

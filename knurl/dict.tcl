@@ -1,19 +1,16 @@
-# knurl/dict.tcl: loads and validates a cell's sizing dict, cells/CELL/CELL.dict.tcl
-# (architecture, section 4). The dict is the one source of the circuit: the CDL is
-# written from it and the layout script reads its sizes, so it is refused, with the
-# file, the device and the rule named, before anything runs.
-#
-# The file is a Tcl script that sets one variable, `sizing`. It is evaluated in a safe
-# child interpreter, so a dict file can compute (set, expr, dict) but cannot touch
-# files or run programs.
+# ------------------------------------------------------------------------------
+# knurl/dict.tcl
+# Loads and validates a cell's sizing dict.
+# ------------------------------------------------------------------------------
 
 package require Tcl 8.6
 package require knurl::config
 
 namespace eval knurl::dict {
-    # Numbers are compared with this tolerance so that a value exactly at a limit passes.
+    # Numbers within this tolerance of a limit pass, so a value exactly at it passes.
     variable tolerance 1e-9
 
+    # Keys
     variable top_required    {cell drive ports devices}
     variable top_optional    {about probes}
     variable device_required {type role w l nf bounds d g s b}
@@ -22,7 +19,7 @@ namespace eval knurl::dict {
     variable bounds_optional {nf}
     variable terminals       {d g s b}
 
-    # Kit devices that knurl uses (names without sky130_fd_pr__) and their polarity.
+    # Kit devices, without sky130_fd_pr__
     variable types {
         nfet_01v8      n
         nfet_01v8_lvt  n
@@ -31,10 +28,9 @@ namespace eval knurl::dict {
         pfet_01v8_lvt  p
     }
 
-    # Types each role allows. `main` is the clock-to-Q path (clock inverters, master,
-    # slave, restore mux, output driver): the fast devices only. The other roles may
-    # also use the slower nfet_01v8 and pfet_01v8_hvt, and pfet_01v8_lvt, which needs
-    # L >= knurl::slice::l_min_pfet_lvt_um wherever it stands (a rule of its own below).
+    # Types by role. The main role is the clock-to-Q path (clock inverters, master,
+    # slave, restore mux, output driver) and takes the fast devices only. A
+    # pfet_01v8_lvt also needs knurl::slice::l_min_pfet_lvt_um in every role.
     variable role_types {
         main     {pfet_01v8 nfet_01v8_lvt}
         shadow   {pfet_01v8 nfet_01v8_lvt nfet_01v8 pfet_01v8_hvt pfet_01v8_lvt}
@@ -46,42 +42,36 @@ namespace eval knurl::dict {
         tap      {pfet_01v8 nfet_01v8_lvt nfet_01v8 pfet_01v8_hvt pfet_01v8_lvt}
     }
 
-    # Every cell has these ports; the cells are tapless, so bodies go to VNB and VPB.
+    # Supplies and bodies. The cells are tapless, so every body goes to its body port.
     variable supply_ports {VPWR VGND VPB VNB}
     variable body_port    {n VNB p VPB}
 
-    # Cell, device, group and net names: one word that SPICE, CDL and Magic labels all take.
-    variable name_re {^[A-Za-z_][A-Za-z0-9_]*$}
-    # A plain decimal number (no hex, no octal-looking integers, no Inf or NaN).
+    # Names, numbers and counts
+    variable name_re   {^[A-Za-z_][A-Za-z0-9_]*$}
     variable number_re {^[-+]?(0|[1-9][0-9]*)(\.[0-9]*)?([eE][-+]?[0-9]+)?$|^[-+]?\.[0-9]+([eE][-+]?[0-9]+)?$}
-    # A count (fingers): a whole number without leading zeros.
-    variable count_re {^[1-9][0-9]*$|^0$}
+    variable count_re  {^[1-9][0-9]*$|^0$}
 }
 
-# The sizing dict's file of a cell: ROOT/cells/CELL/CELL.dict.tcl.
+# --- Loading ------------------------------------------------------------------
+
 proc knurl::dict::path {cell} {
     return [file join [knurl::config::root] cells $cell $cell.dict.tcl]
 }
 
-# Load a sizing dict file and validate it; returns the dict.
 proc knurl::dict::load {path} {
     set sizing [read_file $path]
     validate $sizing $path
     return $sizing
 }
 
-# Evaluate a sizing dict file in a safe interpreter and return its `sizing` variable,
-# unvalidated. Fails, naming the file, when the file is missing, its script fails or it
-# sets no `sizing`.
+# Unvalidated sizing of one file
 proc knurl::dict::read_file {path} {
     return [read_variable $path sizing "sizing dict"]
 }
 
-# Evaluate a Tcl script file of knurl's (a sizing dict, a layout script) in a safe
-# interpreter and return the variable `var` that it sets. `what` names the kind of file
-# in the messages. Fails, naming the file, when the file is missing or unreadable, its
-# script fails or it sets no `var`.
-proc knurl::dict::read_variable {path var what} {
+# A knurl script file (a sizing dict, a layout script) runs in a safe interpreter, so
+# it can compute but cannot touch files or run programs. `what` names it in messages.
+proc knurl::dict::read_variable {path name what} {
     if {![file isfile $path]} {
         fail "$path: no such $what file"
     }
@@ -95,11 +85,11 @@ proc knurl::dict::read_variable {path var what} {
         if {[catch {$child eval $script} message]} {
             fail "$path: the $what script fails: $message"
         }
-        if {![$child eval [list info exists $var]]} {
-            fail "$path: the script sets no variable '$var'"
+        if {![$child eval [list info exists $name]]} {
+            fail "$path: the script sets no variable '$name'"
         }
-        if {[catch {$child eval [list set $var]} value]} {
-            fail "$path: cannot read '$var': $value"
+        if {[catch {$child eval [list set $name]} value]} {
+            fail "$path: cannot read '$name': $value"
         }
     } finally {
         interp delete $child
@@ -107,15 +97,17 @@ proc knurl::dict::read_variable {path var what} {
     return $value
 }
 
-# Validate a sizing dict; `source` names its file in every message. Returns the dict
-# unchanged, or fails with every problem found, one a line. Structure (keys) is checked
-# first; values, the rules and the nets only when the structure holds.
+# --- Validation ---------------------------------------------------------------
+
+# Returns the dict unchanged or fails with every problem found, one a line, each after
+# `source`. The values are checked only once the keys and lists hold.
 proc knurl::dict::validate {sizing {source "(sizing dict)"}} {
     variable top_required
     variable top_optional
     variable device_required
     variable device_optional
 
+    # Keys
     set problems [keys_problems $sizing "top level" $top_required $top_optional]
     if {[llength $problems]} { refuse $source $problems }
     set devices [dict get $sizing devices]
@@ -125,8 +117,14 @@ proc knurl::dict::validate {sizing {source "(sizing dict)"}} {
     dict for {name device} $devices {
         lappend problems {*}[keys_problems $device "device $name" $device_required $device_optional]
     }
+    foreach key {ports probes} {
+        if {[dict exists $sizing $key] && ![string is list [dict get $sizing $key]]} {
+            lappend problems "$key: not a list: [dict get $sizing $key]"
+        }
+    }
     if {[llength $problems]} { refuse $source $problems }
 
+    # Values, rules and nets
     set problems [top_problems $sizing $source]
     dict for {name device} $devices {
         lappend problems {*}[device_problems $name $device]
@@ -136,12 +134,12 @@ proc knurl::dict::validate {sizing {source "(sizing dict)"}} {
     return $sizing
 }
 
-# Device names, in the dict's order.
+# --- Queries ------------------------------------------------------------------
+
 proc knurl::dict::devices {sizing} {
     return [dict keys [dict get $sizing devices]]
 }
 
-# One device's dict (type role w l nf bounds d g s b, optionally group).
 proc knurl::dict::device {sizing name} {
     if {![dict exists $sizing devices $name]} {
         error "knurl::dict::device: no device '$name' in cell [dict get $sizing cell]"
@@ -149,18 +147,15 @@ proc knurl::dict::device {sizing name} {
     return [dict get $sizing devices $name]
 }
 
-# The ports, in order.
 proc knurl::dict::ports {sizing} {
     return [dict get $sizing ports]
 }
 
-# The inner nets that benches probe and the layout labels (empty when none are given).
 proc knurl::dict::probes {sizing} {
     if {[dict exists $sizing probes]} { return [dict get $sizing probes] }
     return {}
 }
 
-# n or p, for a type that knurl knows.
 proc knurl::dict::polarity {type} {
     variable types
     if {![dict exists $types $type]} {
@@ -169,7 +164,7 @@ proc knurl::dict::polarity {type} {
     return [dict get $types $type]
 }
 
-# Every net: the ports in order, then the inner nets in the order the devices first use them.
+# Ports in order, then inner nets in order of first use
 proc knurl::dict::nets {sizing} {
     set nets [dict get $sizing ports]
     foreach net [dict keys [net_uses $sizing]] {
@@ -178,22 +173,24 @@ proc knurl::dict::nets {sizing} {
     return $nets
 }
 
-# The signal ports that a source or drain drives (the outputs), in the devices' order;
-# every other signal port is an input. Supplies and bodies are neither.
+# Outputs: the signal ports on a source or drain, in the devices' order. Every other
+# signal port is an input.
 proc knurl::dict::outputs {sizing} {
+    variable supply_ports
     set ports [ports $sizing]
-    set out {}
+    set outputs {}
     dict for {name device} [dict get $sizing devices] {
         foreach terminal {d s} {
             set net [dict get $device $terminal]
-            if {$net in $ports && $net ni {VPWR VGND VPB VNB} && $net ni $out} { lappend out $net }
+            if {$net in $ports && $net ni $supply_ports && $net ni $outputs} {
+                lappend outputs $net
+            }
         }
     }
-    return $out
+    return $outputs
 }
 
-# A dict from each net that a device terminal uses to its uses, each {device terminal},
-# in the devices' order and d g s b within a device.
+# Net to its uses, each {device terminal}
 proc knurl::dict::net_uses {sizing} {
     variable terminals
     set uses [dict create]
@@ -205,7 +202,7 @@ proc knurl::dict::net_uses {sizing} {
     return $uses
 }
 
-# --- internals ---------------------------------------------------------------------
+# --- Internals ----------------------------------------------------------------
 
 proc knurl::dict::fail {message} {
     return -code error -level 2 -errorcode {KNURL DICT} $message
@@ -217,7 +214,7 @@ proc knurl::dict::refuse {source problems} {
     return -code error -level 2 -errorcode {KNURL DICT INVALID} [join $lines \n]
 }
 
-# Unknown, missing or repeated keys of one level of the dict.
+# Unknown, missing or repeated keys of one level
 proc knurl::dict::keys_problems {value where required optional {check_known 1}} {
     if {[catch {dict size $value} size]} {
         return [list "$where: not a dict (key value pairs): $value"]
@@ -272,7 +269,7 @@ proc knurl::dict::above {value limit} {
     return [expr {double($value) > double($limit) + $tolerance}]
 }
 
-# cell, drive, ports and probes.
+# Cell, drive, ports and supplies
 proc knurl::dict::top_problems {sizing source} {
     variable supply_ports
     set problems {}
@@ -290,13 +287,11 @@ proc knurl::dict::top_problems {sizing source} {
     set drive [dict get $sizing drive]
     if {![is_count $drive] || $drive < 1} {
         lappend problems "drive: '$drive' is not a whole number >= 1"
+    } elseif {[regexp {_([0-9]+)$} $cell -> suffix] && $suffix ne $drive} {
+        lappend problems "drive: $drive differs from the cell name's drive suffix _$suffix"
     }
 
     set ports [dict get $sizing ports]
-    if {[catch {llength $ports}]} {
-        lappend problems "ports: not a list: $ports"
-        set ports {}
-    }
     set seen {}
     foreach port $ports {
         if {![is_name $port]} {
@@ -311,25 +306,21 @@ proc knurl::dict::top_problems {sizing source} {
             lappend problems "ports: missing supply port $port (every cell has $supply_ports)"
         }
     }
-
-    if {[dict exists $sizing probes]} {
-        set probes [dict get $sizing probes]
-        if {[catch {llength $probes}]} {
-            lappend problems "probes: not a list: $probes"
-        }
-    }
     return $problems
 }
 
-# The numbers, type, role, bounds and body of one device.
+# Names, type, role, sizes, bounds and body of one device
 proc knurl::dict::device_problems {name device} {
     variable types
     variable role_types
     variable terminals
     variable body_port
+    variable bounds_required
+    variable bounds_optional
     set where "device $name"
     set problems {}
 
+    # Names
     if {![is_name $name]} {
         lappend problems "$where: the name is not a name (letters, digits, _)"
     }
@@ -343,7 +334,7 @@ proc knurl::dict::device_problems {name device} {
         lappend problems "$where: group '[dict get $device group]' is not a name (letters, digits, _)"
     }
 
-    # Type and role.
+    # Type and role
     set type [dict get $device type]
     set role [dict get $device role]
     set polarity ""
@@ -360,7 +351,7 @@ proc knurl::dict::device_problems {name device} {
         lappend problems "$where: role $role forbids type $type (role $role allows: [dict get $role_types $role])"
     }
 
-    # Sizes.
+    # Sizes
     set w [dict get $device w]
     set l [dict get $device l]
     set nf [dict get $device nf]
@@ -380,38 +371,40 @@ proc knurl::dict::device_problems {name device} {
         lappend problems "$where: pfet_01v8_lvt L $l um is below $knurl::slice::l_min_pfet_lvt_um um (knurl::slice::l_min_pfet_lvt_um)"
     }
 
-    # Bounds.
-    variable bounds_required
-    variable bounds_optional
+    # Bounds of w
     set bounds [dict get $device bounds]
     set bounds_problems [keys_problems $bounds "$where: bounds" $bounds_required $bounds_optional]
     if {[llength $bounds_problems]} {
         return [concat $problems $bounds_problems]
     }
     set w_bounds [dict get $bounds w]
-    if {[llength $w_bounds] != 2 || ![is_number [lindex $w_bounds 0]] || ![is_number [lindex $w_bounds 1]]} {
+    if {![string is list $w_bounds] || [llength $w_bounds] != 2
+            || ![is_number [lindex $w_bounds 0]] || ![is_number [lindex $w_bounds 1]]} {
         lappend problems "$where: bounds w '$w_bounds' is not {min max} in um"
     } else {
-        lassign $w_bounds w_lo w_hi
-        if {[below $w_hi $w_lo]} {
+        lassign $w_bounds w_min w_max
+        if {[below $w_max $w_min]} {
             lappend problems "$where: bounds w {$w_bounds}: max is below min"
         }
-        if {[below $w_lo $knurl::slice::w_min_um]} {
-            lappend problems "$where: bounds w min $w_lo um is below $knurl::slice::w_min_um um (knurl::slice::w_min_um)"
+        if {[below $w_min $knurl::slice::w_min_um]} {
+            lappend problems "$where: bounds w min $w_min um is below $knurl::slice::w_min_um um (knurl::slice::w_min_um)"
         }
         if {$polarity ne ""} {
             set finger_max [knurl::slice::finger_max_um $polarity]
-            if {[above $w_hi $finger_max]} {
-                lappend problems "$where: bounds w max $w_hi um exceeds the widest $polarity finger that the template holds, $finger_max um (knurl::slice::finger_max_um $polarity)"
+            if {[above $w_max $finger_max]} {
+                lappend problems "$where: bounds w max $w_max um exceeds the widest $polarity finger that the template holds, $finger_max um (knurl::slice::finger_max_um $polarity)"
             }
         }
-        if {$w_ok && ([below $w $w_lo] || [above $w $w_hi])} {
+        if {$w_ok && ([below $w $w_min] || [above $w $w_max])} {
             lappend problems "$where: w $w um is outside its bounds {$w_bounds}"
         }
     }
+
+    # Bounds of nf
     if {[dict exists $bounds nf]} {
         set nf_bounds [dict get $bounds nf]
-        if {[llength $nf_bounds] != 2 || ![is_count [lindex $nf_bounds 0]] || ![is_count [lindex $nf_bounds 1]]
+        if {![string is list $nf_bounds] || [llength $nf_bounds] != 2
+                || ![is_count [lindex $nf_bounds 0]] || ![is_count [lindex $nf_bounds 1]]
                 || [lindex $nf_bounds 0] < 1 || [lindex $nf_bounds 1] < [lindex $nf_bounds 0]} {
             lappend problems "$where: bounds nf '$nf_bounds' is not {min max}, whole numbers, 1 <= min <= max"
         } elseif {$nf_ok && ($nf < [lindex $nf_bounds 0] || $nf > [lindex $nf_bounds 1])} {
@@ -419,18 +412,19 @@ proc knurl::dict::device_problems {name device} {
         }
     }
 
-    # Body: the cells are tapless, so a body goes to its body port.
+    # Body
     if {$polarity ne ""} {
-        set b [dict get $device b]
+        set body [dict get $device b]
         set want [dict get $body_port $polarity]
-        if {$b ne $want} {
-            lappend problems "$where: body b is $b; a $type's body goes to $want (the cell is tapless)"
+        if {$body ne $want} {
+            lappend problems "$where: body b is $body; a $type's body goes to $want (the cell is tapless)"
         }
     }
     return $problems
 }
 
-# Nets used only once (a port counts as one use) and probes that name no net.
+# A port counts as one use, so an inner net used once and a port used by no device
+# both fail.
 proc knurl::dict::net_problems {sizing} {
     set problems {}
     set ports [dict get $sizing ports]

@@ -1,23 +1,31 @@
-# knurl/limits.tcl: reads the [[corner]] tables of signoff's limits file
-# (signoff/knurl.limits.toml, TOML), so that a test can hold config/corners.tcl equal to
-# the locked corners. tcllib has no TOML reader; this one reads what the limits file uses:
-# comments, [table] and [[array]] headers, and `key = value` on one line (a string,
-# a number, true/false, or a one-line array of these). Any other line fails, with the
-# file and the line named; it is never skipped.
+# ------------------------------------------------------------------------------
+# knurl/limits.tcl
+# Reads the corner tables of signoff's limits file.
+# ------------------------------------------------------------------------------
+
+# tcllib has no TOML reader. This one takes the subset that the limits file uses:
+# comments, [table] and [[array]] headers, and one-line `key = value` (a string, a
+# number, true or false, or a one-line array of these). Any other line fails with the
+# file and line named, so nothing is skipped.
 
 package require Tcl 8.6
 
 namespace eval knurl::limits {
-    variable number_re {^[-+]?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?$}
-    variable string_re {^"((?:[^"\\]|\\.)*)"}
+    variable number_re   {^[-+]?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?$}
+    variable string_re   {^"((?:[^"\\]|\\.)*)"}
+    variable key_re      {^([A-Za-z0-9_.-]+)\s*=\s*(.*)$}
+    variable array_re    {^\[\[\s*([A-Za-z0-9_.-]+)\s*\]\]\s*(#.*)?$}
+    variable table_re    {^\[\s*([A-Za-z0-9_.-]+)\s*\]\s*(#.*)?$}
     variable corner_keys {name process vdd temp}
 }
 
-# The corners of a limits file: a list of dicts, each with name process vdd temp, in
-# the file's order.
+# Corners in the file's order, each a dict of name process vdd temp
 proc knurl::limits::corners {path} {
     variable corner_keys
     variable number_re
+    variable key_re
+    variable array_re
+    variable table_re
     if {![file isfile $path]} {
         error "$path: no such limits file"
     }
@@ -25,70 +33,67 @@ proc knurl::limits::corners {path} {
     set text [read $chan]
     close $chan
 
-    set corners {}
-    set corner {}
-    set in_corner 0
-    set corner_line 0
-    set line_no 0
+    # Tables: each {header_line kind keys key_lines}; the first is the root table.
+    set tables [list [list 0 "" {} {}]]
+    set line_number 0
     foreach line [split $text \n] {
-        incr line_no
+        incr line_number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        if {[regexp {^\[\[\s*([A-Za-z0-9_.-]+)\s*\]\]\s*(#.*)?$} $line -> table]} {
-            if {$in_corner} { lappend corners [list $corner_line $corner] }
-            set in_corner [expr {$table eq "corner"}]
-            set corner {}
-            set corner_line $line_no
+        if {[regexp -- $array_re $line -> name]} {
+            lappend tables [list $line_number $name {} {}]
             continue
         }
-        if {[regexp {^\[\s*([A-Za-z0-9_.-]+)\s*\]\s*(#.*)?$} $line]} {
-            if {$in_corner} { lappend corners [list $corner_line $corner] }
-            set in_corner 0
+        if {[regexp -- $table_re $line -> name]} {
+            lappend tables [list $line_number "" {} {}]
             continue
         }
-        if {![regexp {^([A-Za-z0-9_.-]+)\s*=\s*(.*)$} $line -> key raw]} {
-            error "$path:$line_no: not a TOML line that knurl reads: $line"
+        if {![regexp -- $key_re $line -> key raw]} {
+            error "$path:$line_number: not a TOML line that knurl reads: $line"
         }
         if {[catch {value $raw} value]} {
-            error "$path:$line_no: $key: $value"
+            error "$path:$line_number: $key: $value"
         }
-        if {$in_corner} {
-            if {[dict exists $corner $key]} {
-                error "$path:$line_no: \[\[corner\]\] key '$key' given twice"
-            }
-            dict set corner $key $value
+        lassign [lindex $tables end] header_line kind keys key_lines
+        if {[dict exists $keys $key]} {
+            error "$path:$line_number: key '$key' given twice in one table (first at line [dict get $key_lines $key])"
         }
+        dict set keys $key $value
+        dict set key_lines $key $line_number
+        lset tables end [list $header_line $kind $keys $key_lines]
     }
-    if {$in_corner} { lappend corners [list $corner_line $corner] }
 
-    if {[llength $corners] == 0} {
-        error "$path: no \[\[corner\]\] table"
-    }
+    # Corners
     set result {}
-    set names {}
-    foreach entry $corners {
-        lassign $entry corner_line corner
+    set first_lines [dict create]
+    foreach table $tables {
+        lassign $table header_line kind corner key_lines
+        if {$kind ne "corner"} { continue }
         foreach key $corner_keys {
             if {![dict exists $corner $key]} {
-                error "$path: the \[\[corner\]\] table at line $corner_line has no '$key'"
+                error "$path: the \[\[corner\]\] table at line $header_line has no '$key'"
             }
         }
         foreach key {vdd temp} {
             if {![regexp -- $number_re [dict get $corner $key]]} {
-                error "$path: corner [dict get $corner name]: $key '[dict get $corner $key]' is not a number"
+                error "$path:[dict get $key_lines $key]: corner [dict get $corner name]: $key '[dict get $corner $key]' is not a number"
             }
         }
-        if {[dict get $corner name] in $names} {
-            error "$path: corner [dict get $corner name] given twice"
+        set name [dict get $corner name]
+        set name_line [dict get $key_lines name]
+        if {[dict exists $first_lines $name]} {
+            error "$path:$name_line: corner $name given twice (first at line [dict get $first_lines $name])"
         }
-        lappend names [dict get $corner name]
+        dict set first_lines $name $name_line
         lappend result [dict filter $corner key {*}$corner_keys]
+    }
+    if {[llength $result] == 0} {
+        error "$path: no \[\[corner\]\] table"
     }
     return $result
 }
 
-# One TOML value (the text after `=`, a comment may follow) as a Tcl value; an array
-# becomes a list. Fails on anything else.
+# One TOML value, the text after `=` with an optional comment. An array becomes a list.
 proc knurl::limits::value {raw} {
     set rest [string trim $raw]
     if {[string index $rest 0] eq "\["} {
@@ -117,7 +122,7 @@ proc knurl::limits::value {raw} {
     return $value
 }
 
-# The scalar at the start of text: {value rest}.
+# Leading scalar of the text, as {value rest}
 proc knurl::limits::scalar {text} {
     variable number_re
     variable string_re

@@ -1,5 +1,8 @@
-# knurl/paint.tcl: draws a knurl row cell from its sizing dict (architecture, section 6).
-#
+# ------------------------------------------------------------------------------
+# knurl/paint.tcl
+# Draws a row cell from its sizing dict.
+# ------------------------------------------------------------------------------
+
 # Two halves. The planner (pure Tcl, no Magic) turns the dict and the cell's stack order
 # into shapes: it places each stack of series devices in its own columns (n stacks and
 # p stacks never share an x, so every terminal owns one column), gives every contacted
@@ -498,6 +501,26 @@ proc knurl::paint::fits {intervals x1 x2 space {net ""}} {
     return 1
 }
 
+# Diffusion height under each node column, keyed by its x (%.3f): the widest device
+# of the column's polarity beside it, so the contact fits the wider neighbour.
+proc knurl::paint::node_heights {placed} {
+    set heights [dict create]
+    foreach diffusion [dict get $placed diff] {
+        lassign $diffusion polarity x1 x2 w
+        foreach column [dict get $placed columns] {
+            lassign $column x kind net column_polarity
+            if {$kind ne "node" || $column_polarity ne $polarity} continue
+            if {$x > $x1 && $x < $x2} {
+                set key [format %.3f $x]
+                if {![dict exists $heights $key] || [dict get $heights $key] < $w} {
+                    dict set heights $key $w
+                }
+            }
+        }
+    }
+    return $heights
+}
+
 # Build the full list of shapes: {layer x1 y1 x2 y2} in um, plus labels
 # {layer x1 y1 x2 y2 text port_index}. The shapes use Magic's layer names.
 proc knurl::paint::shapes {sizing placed routes} {
@@ -572,19 +595,8 @@ proc knurl::paint::shapes {sizing placed routes} {
         set ch [expr {$licon_um / 2.0}]
         lappend s [list polycont [expr {$gx - $ch}] [expr {$pad_y_um - $ch}] [expr {$gx + $ch}] [expr {$pad_y_um + $ch}]]
     }
-    # Node contacts: the diffusion height at that column is the widest device beside it.
-    set node_h [dict create]
-    foreach d [dict get $placed diff] {
-        lassign $d pol x1 x2 w
-        foreach c [dict get $placed columns] {
-            lassign $c cx kind net cpol
-            if {$kind ne "node" || $cpol ne $pol} continue
-            if {$cx > $x1 && $cx < $x2} {
-                set key [format %.3f $cx]
-                if {![dict exists $node_h $key] || [dict get $node_h $key] < $w} { dict set node_h $key $w }
-            }
-        }
-    }
+    # Node contacts
+    set node_h [node_heights $placed]
     # The rows that each terminal column reaches: every segment ending there.
     set col_rows [dict create]
     foreach sg $routes {
@@ -704,7 +716,7 @@ proc knurl::paint::row_label {sg text idx} {
     lassign $sg net layer r x1 x2 xa xb
     set y [lindex $rows_y_um $r]
     set h [expr {$row_h_um / 2.0}]
-    set lay [expr {$layer eq "met1" ? "metal1" : "metal2"}]
+    set lay [dict get {met1 metal1 met2 metal2 met3 metal3} $layer]
     if {$idx > 0} {
         return [list $lay $x1 [expr {$y - $h}] $x2 [expr {$y + $h}] $text $idx]
     }

@@ -1,8 +1,10 @@
-# knurl/pkgIndex.tcl: the knurl packages. Put this folder on auto_path
-# (bin/knurl and tests/common.tcl do) and `package require knurl::dict`.
-package ifneeded knurl::config 0.1 [list source [file join $dir config.tcl]]
-package ifneeded knurl::dict   0.1 [list source [file join $dir dict.tcl]]
-package ifneeded knurl::cdl    0.1 [list source [file join $dir cdl.tcl]]
-package ifneeded knurl::limits 0.1 [list source [file join $dir limits.tcl]]
-package ifneeded knurl::paint  0.1 [list source [file join $dir paint.tcl]]
+# ------------------------------------------------------------------------------
+# knurl/pkgIndex.tcl
+# Package index of the knurl packages.
+# ------------------------------------------------------------------------------
+package ifneeded knurl::config  0.1 [list source [file join $dir config.tcl]]
+package ifneeded knurl::dict    0.1 [list source [file join $dir dict.tcl]]
+package ifneeded knurl::cdl     0.1 [list source [file join $dir cdl.tcl]]
+package ifneeded knurl::limits  0.1 [list source [file join $dir limits.tcl]]
+package ifneeded knurl::paint   0.1 [list source [file join $dir paint.tcl]]
 package ifneeded knurl::verilog 0.1 [list source [file join $dir verilog.tcl]]

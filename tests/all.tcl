@@ -1,7 +1,11 @@
-# tests/all.tcl: runs every tests/*.test, each in its own tclsh, and ends with the
-# totals over all files on one plain line, `N passed, N failed`. Exits 1 if any failed.
-# A file that does not report its totals (it crashed, or exited early) counts as one
-# failure, and a skipped test counts as failed: a check that cannot run fails.
+# ------------------------------------------------------------------------------
+# tests/all.tcl
+# Runs every test file and totals the results.
+# ------------------------------------------------------------------------------
+
+# Each file runs in its own tclsh. A file that reports no totals (it crashed or exited
+# early) counts as one failure, and a skipped test counts as failed, so a check that
+# cannot run fails.
 
 set tests_dir [file dirname [file normalize [info script]]]
 set files [lsort [glob -nocomplain -directory $tests_dir *.test]]

@@ -1,12 +1,14 @@
-# tests/bounds.test: the procedures of tests/paint_bounds.tcl: the sizings it draws (at
-# the bounds, and seed draws inside them, the same on every run), the verdict it reads
-# from a report.json (a missing, garbled or incomplete report fails; an open check passes
-# only as open), and the listed misses it reads from signoff/pending.
+# ------------------------------------------------------------------------------
+# tests/bounds.test
+# Bounds sizings, signoff verdicts and listed misses.
+# ------------------------------------------------------------------------------
 source [file join [file dirname [info script]] common.tcl]
 set paint_bounds_no_main 1
 source [file join $knurl_root tests paint_bounds.tcl]
 
 set inv [knurl::dict::load [file join $cases inv.dict.tcl]]
+
+# --- Sizings ------------------------------------------------------------------
 
 test bounds-1 {min and max take every device to its bounds} -body {
     set c [bounds_cases $inv]
@@ -19,38 +21,78 @@ test bounds-2 {a seed draw lies inside the bounds and repeats} -body {
     list [expr {$a >= 0.42 && $a <= 0.86}] [expr {$a == $b}]
 } -result {1 1}
 
-# Reports in tests/cases, written here: report_drc_DRC_lvs_LVS.json, one without lvs,
-# one cut short.
-proc report {name} { return [file join $::cases report_$name.json] }
-test bounds-verdict-1 {drc and lvs pass: pass} -body {
-    lindex [report_verdict [report drc_pass_lvs_pass] c k] 0
+# --- Signoff verdict ----------------------------------------------------------
+
+# Signoff's output: a check line, then the last line
+proc run_output {last} { return "PASS  lvs          2 of 2 items passed, 2 s\n$last\n" }
+
+test bounds-verdict-1 {exit 0, SIGNOFF PASS: pass} -body {
+    signoff_verdict 0 [run_output "SIGNOFF PASS c-min: 2 passed"]
+} -result {pass {SIGNOFF PASS c-min: 2 passed}}
+test bounds-verdict-2 {exit 0, SIGNOFF OPEN: pass} -body {
+    lindex [signoff_verdict 0 [run_output "SIGNOFF OPEN c-min (not signed off): 1 passed; open: drc"]] 0
 } -result pass
-test bounds-verdict-2 {lvs failed: fail} -body {
-    lindex [report_verdict [report drc_pass_lvs_fail] c k] 0
+test bounds-verdict-3 {exit 0, SIGNOFF PARTIAL with an open check: pass} -body {
+    lindex [signoff_verdict 0 [run_output "SIGNOFF PARTIAL c-min (not signed off): 1 passed; open: drc; not run: lef"]] 0
+} -result pass
+test bounds-verdict-4 {exit 1, SIGNOFF FAIL: fail with the last line} -body {
+    signoff_verdict 1 [run_output "SIGNOFF FAIL c-min (not signed off): 1 passed; failed: drc"]
+} -result {fail {signoff exit 1: SIGNOFF FAIL c-min (not signed off): 1 passed; failed: drc}}
+test bounds-verdict-5 {exit 2, SIGNOFF ERROR: fail} -body {
+    signoff_verdict 2 "SIGNOFF ERROR: signoff/c-min.toml: no such file\n"
+} -result {fail {signoff exit 2: SIGNOFF ERROR: signoff/c-min.toml: no such file}}
+test bounds-verdict-6 {exit 1 with a SIGNOFF PASS line: fail} -body {
+    lindex [signoff_verdict 1 [run_output "SIGNOFF PASS c-min: 2 passed"]] 0
 } -result fail
-test bounds-verdict-3 {drc failed, lvs passed (the other order): fail} -body {
-    lindex [report_verdict [report drc_fail_lvs_pass] c k] 0
+test bounds-verdict-7 {exit 0 with a SIGNOFF FAIL line: fail} -body {
+    lindex [signoff_verdict 0 [run_output "SIGNOFF FAIL c-min (not signed off): failed: lvs"]] 0
 } -result fail
-test bounds-verdict-4 {drc open on listed items: pass, and said} -body {
-    lindex [report_verdict [report drc_open_lvs_pass] c k] 0
-} -result pass -output "      c k: drc open on items listed in signoff/pending: c/x\n"
-test bounds-verdict-5 {a check missing from the report: fail} -body {
-    report_verdict [report no_lvs] c k
-} -result {fail {lvs: not in the report}}
-test bounds-verdict-6 {a missing report: fail} -body {
-    lindex [report_verdict [report no_such] c k] 0
+test bounds-verdict-8 {exit 0, PARTIAL that names a failed check: fail} -body {
+    lindex [signoff_verdict 0 [run_output "SIGNOFF PARTIAL c-min (not signed off): failed: lvs"]] 0
 } -result fail
-test bounds-verdict-7 {a garbled report: fail} -body {
-    report_verdict [report garbled] c k
-} -result {fail {report.json is not readable JSON}}
-test bounds-listed-1 {listed misses come from plan:bounds rows only} -body {
+test bounds-verdict-9 {exit 0 without output: fail} -body {
+    signoff_verdict 0 "\n\n"
+} -result {fail {signoff exit 0 without a last line}}
+test bounds-verdict-10 {exit 0, last line cut short: fail} -body {
+    signoff_verdict 0 [run_output "SIGNOFF PAR"]
+} -result {fail {signoff exit 0, last line is no verdict: SIGNOFF PAR}}
+test bounds-verdict-11 {exit 0, last line not a verdict: fail} -body {
+    lindex [signoff_verdict 0 [run_output "figures: c.area_um2=227.72"]] 0
+} -result fail
+test bounds-verdict-12 {killed run: fail} -body {
+    signoff_verdict "killed by SIGKILL" ""
+} -result {fail {signoff exit killed by SIGKILL: no output}}
+
+# --- Case verdict -------------------------------------------------------------
+
+test bounds-case-1 {paint failed: fail with its last line, signoff unread} -body {
+    case_verdict {1 "magic: no such layer\n"} {}
+} -result {fail {paint exit 1: magic: no such layer}}
+test bounds-case-2 {paint and signoff passed: pass} -body {
+    lindex [case_verdict {0 "painted c\n"} [list 0 [run_output "SIGNOFF PASS c-min: 2 passed"]]] 0
+} -result pass
+
+# --- Listed misses ------------------------------------------------------------
+
+test bounds-listed-1 {listed misses are plan:bounds rows with a reason} -body {
     set root [makeDirectory fakeroot]
     file mkdir [file join $root signoff]
     set f [open [file join $root signoff pending] w]
     puts $f "plan:bounds:c:max  a reason"
+    puts $f "plan:bounds:c:min"
     puts $f "knurl:drc:c/LU.2  another"
     close $f
     listed_misses $root
 } -result {plan:bounds:c:max}
+test bounds-outcome-1 {a failed case listed in signoff/pending: miss} -body {
+    case_outcome {fail why} plan:bounds:c:max {plan:bounds:c:min plan:bounds:c:max}
+} -result miss
+test bounds-outcome-2 {a failed case not listed: fail} -body {
+    case_outcome {fail why} plan:bounds:c:seed1 {plan:bounds:c:min plan:bounds:c:max}
+} -result fail
+test bounds-outcome-3 {a passed case: pass, listed or not} -body {
+    list [case_outcome {pass line} plan:bounds:c:max {plan:bounds:c:max}] \
+         [case_outcome {pass line} plan:bounds:c:min {}]
+} -result {pass pass}
 
 cleanupTests

@@ -1,5 +1,7 @@
-# tests/cdl.test: knurl::cdl writes the CDL of a sizing dict: the inverter against its
-# hand-written CDL (tests/cases/inv.cdl), fingers as m=, numbers printed plainly.
+# ------------------------------------------------------------------------------
+# tests/cdl.test
+# CDL writer against a hand-written inverter netlist.
+# ------------------------------------------------------------------------------
 source [file join [file dirname [info script]] common.tcl]
 package require knurl::cdl
 
@@ -12,14 +14,21 @@ proc read_text {path} {
     return $text
 }
 
-test cdl-1 {the inverter's CDL equals the hand-written one} -body {
-    string equal [knurl::cdl::text $inv] [read_text [file join $cases inv.cdl]]
-} -result 1
-test cdl-2 {write puts the same text in the file} -setup {
+# Netlist lines, without comments
+proc netlist {text} {
+    lsearch -all -inline -not -glob [split [string trimright $text \n] \n] {\**}
+}
+
+test cdl-1 {the inverter's CDL reads as the hand-written one} -body {
+    set written [netlist [read_text [file join $cases inv.cdl]]]
+    set generated [netlist [knurl::cdl::text $inv]]
+    list [llength $written] [expr {$generated eq $written}]
+} -result {4 1}
+test cdl-2 {write puts the text in the file, and only the file} -setup {
     set dir [makeDirectory cdl_out]
 } -body {
     set path [knurl::cdl::write $inv [file join $dir inv.cdl]]
-    list [string equal [read_text $path] [read_text [file join $cases inv.cdl]]] \
+    list [string equal [read_text $path] [knurl::cdl::text $inv]] \
          [glob -nocomplain -directory $dir -tails *]
 } -cleanup {
     removeDirectory cdl_out
@@ -52,5 +61,12 @@ test cdl-6 {an invalid dict writes no CDL} -setup {
 } -cleanup {
     removeDirectory cdl_bad
 } -result {1 1 {}}
+
+test cdl-7 {the first line is a comment, so no title line is taken for a device} -body {
+    string index [knurl::cdl::text $inv] 0
+} -result *
+test cdl-8 {a garbled dict fails} -body {
+    knurl::cdl::text {cell inv drive}
+} -returnCodes error -match glob -result {*(dict given to knurl::cdl): top level: not a dict*}
 
 cleanupTests

@@ -1,19 +1,21 @@
-# tests/dict.test: knurl::dict loads and validates sizing dicts: each limit passes at
-# the limit and fails just past it; missing and garbled input fails.
+# ------------------------------------------------------------------------------
+# tests/dict.test
+# Sizing dict validation at and past each limit.
+# ------------------------------------------------------------------------------
 source [file join [file dirname [info script]] common.tcl]
 package require knurl::dict
 
 set inv_file [file join $cases inv.dict.tcl]
 set inv [knurl::dict::load $inv_file]
 
-# Validate the inverter with some keys changed, e.g. {devices MN w} 0.41.
+# Inverter with changed keys
 proc inv_with {args} {
     set sizing $::inv
     foreach {keys value} $args { dict set sizing {*}$keys $value }
     knurl::dict::validate $sizing $::inv_file
     return valid
 }
-# The same with one key taken out.
+# Inverter without one key
 proc inv_without {keys} {
     set sizing $::inv
     dict unset sizing {*}$keys
@@ -21,7 +23,8 @@ proc inv_without {keys} {
     return valid
 }
 
-# --- loading and the API ---------------------------------------------------------
+# --- Loading and queries ------------------------------------------------------
+
 test dict-load-1 {the inverter loads} -body {
     list [dict get $inv cell] [knurl::dict::devices $inv]
 } -result {inv {MP MN}}
@@ -42,7 +45,8 @@ test dict-api-4 {path of a cell} -body {
     file join {*}[lrange [file split [knurl::dict::path knurl_rdff_1]] end-2 end]
 } -result cells/knurl_rdff_1/knurl_rdff_1.dict.tcl
 
-# --- missing and garbled input ----------------------------------------------------
+# --- Missing and garbled input ------------------------------------------------
+
 test dict-file-1 {a missing file fails, naming it} -body {
     knurl::dict::load [file join $cases absent.dict.tcl]
 } -returnCodes error -match glob -result {*absent.dict.tcl: no such sizing dict file}
@@ -78,7 +82,8 @@ test dict-garbled-6 {the cell's name differs from its file's} -body {
     inv_with cell inv2
 } -returnCodes error -match glob -result {*inv.dict.tcl: cell: 'inv2' differs from the file's name (inv.dict.tcl)}
 
-# --- keys -------------------------------------------------------------------------
+# --- Keys ---------------------------------------------------------------------
+
 test dict-key-1 {a missing device key fails} -body {
     inv_without {devices MN l}
 } -returnCodes error -match glob -result {*inv.dict.tcl: device MN: missing key 'l'}
@@ -98,7 +103,8 @@ test dict-key-6 {a missing supply port fails} -body {
     inv_with ports {A Y VPWR VGND VPB}
 } -returnCodes error -match glob -result {*ports: missing supply port VNB*}
 
-# --- limits: at the limit passes, just past it fails ------------------------------
+# --- Limits -------------------------------------------------------------------
+
 test dict-w-1 {W 0.42 passes} -body {
     inv_with {devices MN w} 0.42
 } -result valid
@@ -155,7 +161,94 @@ test dict-finger-3 {bounds max past the widest p finger fails} -body {
     inv_with {devices MP bounds w} {0.42 0.87}
 } -returnCodes error -match glob -result {*device MP: bounds w max 0.87 um exceeds the widest p finger that the template holds, 0.865 um*}
 
-# --- types and roles --------------------------------------------------------------
+# --- Bounds -------------------------------------------------------------------
+
+# Refusal message of the inverter with changed keys, or valid
+proc inv_refusal {args} {
+    if {[catch {inv_with {*}$args} message]} { return $message }
+    return valid
+}
+
+test dict-bound-10 {bounds w with min equal to max passes} -body {
+    inv_with {devices MN w} 0.50 {devices MN bounds w} {0.50 0.50}
+} -result valid
+test dict-bound-11 {bounds w with max just below min fails} -body {
+    inv_with {devices MN w} 0.50 {devices MN bounds w} {0.50 0.49}
+} -returnCodes error -match glob -result {*device MN: bounds w {0.50 0.49}: max is below min*}
+test dict-bound-12 {bounds w in both orders: min max passes, max min fails} -body {
+    list [inv_refusal {devices MN bounds w} {0.45 0.51}] \
+         [string match {*bounds w {0.51 0.45}: max is below min*} \
+             [inv_refusal {devices MN bounds w} {0.51 0.45}]]
+} -result {valid 1}
+test dict-bound-13 {garbled bounds w fail} -body {
+    lmap value [list 0.42 {0.42 0.51 0.6} {a 0.51} {0.42 0x1} "\{0.42 0.51" {}] {
+        string match "*device MN: bounds w '$value' is not {min max} in um" \
+            [inv_refusal {devices MN bounds w} $value]
+    }
+} -result {1 1 1 1 1 1}
+test dict-bound-14 {bounds nf with min equal to max passes} -body {
+    inv_with {devices MN nf} 2 {devices MN bounds nf} {2 2}
+} -result valid
+test dict-bound-15 {bounds nf with max just below min fails} -body {
+    inv_with {devices MN nf} 2 {devices MN bounds nf} {2 1}
+} -returnCodes error -match glob -result {*device MN: bounds nf '2 1' is not {min max}, whole numbers, 1 <= min <= max}
+test dict-bound-16 {garbled bounds nf fail: non-numbers, one element, zero, a fraction} -body {
+    lmap value [list {x 2} {1 y} 2 {1 2 3} {0 2} {0 0} {1.5 2} {01 2} "\{1 2" {}] {
+        string match "*device MN: bounds nf '$value' is not {min max}, whole numbers, 1 <= min <= max" \
+            [inv_refusal {devices MN bounds nf} $value]
+    }
+} -result {1 1 1 1 1 1 1 1 1 1}
+test dict-bound-17 {bounds that are not a dict fail} -body {
+    inv_with {devices MN bounds} "w \{0.42"
+} -returnCodes error -match glob -result {*device MN: bounds: not a dict*}
+
+# --- Drive and ports ----------------------------------------------------------
+
+test dict-drive-1 {drive 1 passes} -body {
+    inv_with drive 1
+} -result valid
+test dict-drive-2 {drive 0, -1, 1.5, x and none fail} -body {
+    lmap value {0 -1 1.5 x 01 {}} {
+        string match "*inv.dict.tcl: drive: '$value' is not a whole number >= 1" [inv_refusal drive $value]
+    }
+} -result {1 1 1 1 1 1}
+test dict-drive-3 {a drive equal to the name's suffix passes} -body {
+    set sizing $inv
+    dict set sizing cell inv_2
+    dict set sizing drive 2
+    knurl::dict::validate $sizing (test)
+    return valid
+} -result valid
+test dict-drive-4 {a drive other than the name's suffix fails, either way round} -body {
+    lmap {name drive} {inv_1 2 inv_2 1} {
+        set sizing $inv
+        dict set sizing cell $name
+        dict set sizing drive $drive
+        catch {knurl::dict::validate $sizing (test)} message
+        set message
+    }
+} -result {{(test): drive: 2 differs from the cell name's drive suffix _1} {(test): drive: 1 differs from the cell name's drive suffix _2}}
+test dict-port-1 {a port given twice fails} -body {
+    inv_with ports {A Y A VPWR VGND VPB VNB}
+} -returnCodes error -match glob -result {*inv.dict.tcl: ports: A given more than once}
+test dict-port-2 {a supply given twice fails} -body {
+    inv_with ports {A Y VPWR VGND VPB VNB VGND}
+} -returnCodes error -match glob -result {*inv.dict.tcl: ports: VGND given more than once}
+test dict-port-3 {ports that are not a list fail, naming the file} -body {
+    inv_with ports "A \{Y VPWR VGND VPB VNB"
+} -returnCodes error -match glob -result {*inv.dict.tcl: ports: not a list:*}
+test dict-port-4 {probes that are not a list fail, naming the file} -body {
+    inv_with probes "\{Y"
+} -returnCodes error -match glob -result {*inv.dict.tcl: probes: not a list:*}
+test dict-port-5 {every supply port is required} -body {
+    lmap supply $knurl::dict::supply_ports {
+        set ports [lsearch -all -inline -not -exact [dict get $inv ports] $supply]
+        string match "*missing supply port $supply*" [inv_refusal ports $ports]
+    }
+} -result {1 1 1 1}
+
+# --- Types and roles ----------------------------------------------------------
+
 test dict-role-1 {main refuses nfet_01v8} -body {
     inv_with {devices MN type} nfet_01v8
 } -returnCodes error -match glob -result {*device MN: role main forbids type nfet_01v8*}
@@ -182,7 +275,8 @@ test dict-type-2 {a type with the kit's prefix fails, saying so} -body {
     inv_with {devices MN type} sky130_fd_pr__nfet_01v8_lvt
 } -returnCodes error -match glob -result {*device MN: type 'sky130_fd_pr__nfet_01v8_lvt': give the kit's name without the sky130_fd_pr__ prefix}
 
-# --- nets -------------------------------------------------------------------------
+# --- Nets ---------------------------------------------------------------------
+
 test dict-net-1 {a net used once fails} -body {
     inv_with {devices MN g} A2
 } -returnCodes error -match glob -result {*net A2 is used once (device MN, terminal g)*}

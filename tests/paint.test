@@ -1,7 +1,7 @@
-# tests/paint.test: the painter's planner and router (knurl/paint.tcl), without Magic.
-# Placement, the inner-node rule, the cut by device type, the row search and its
-# spacing, each at a limit and just past it; the best-fit pick in both orders; a
-# missing or garbled layout script.
+# ------------------------------------------------------------------------------
+# tests/paint.test
+# Painter's planner and router at their limits.
+# ------------------------------------------------------------------------------
 source [file join [file dirname [info script]] common.tcl]
 package require knurl::paint
 
@@ -11,6 +11,8 @@ set inv [knurl::dict::load [file join $cases inv.dict.tcl]]
 proc columns_of {placed} {
     lmap c [dict get $placed columns] { list [lindex $c 1] [lindex $c 2] }
 }
+
+# --- Placement ----------------------------------------------------------------
 
 test paint-place-1 {every device is drawn: a device in no stack fails} -body {
     columns_of [knurl::paint::place $nand {{MNA MNB}}]
@@ -40,7 +42,9 @@ test paint-orient-2 {a chain turns each device so that neighbours share a node} 
     lmap d [knurl::paint::orient_chain [dict get $nand devices] {MNA MNB}] { lrange $d 1 2 }
 } -result {{Y x} {x VGND}}
 
-# fits: two met1 pieces need 0.14 um between them (met1.2); one net may touch itself.
+# --- Rows ---------------------------------------------------------------------
+
+# Two met1 pieces need 0.14 um between them (met1.2). One net may touch itself.
 test paint-fits-1 {a gap of exactly 0.14 um fits} -body {
     knurl::paint::fits {{0.0 1.0 a}} 1.14 2.0 0.14 b
 } -result 1
@@ -54,7 +58,7 @@ test paint-rows-1 {rows by distance: the own row, then nearer ones, lower first}
     knurl::paint::rows_by_distance 2 5
 } -result {2 1 3 0 4}
 
-# The router: segments between neighbouring terminals; too close terminals fail.
+# Router
 proc fake_placed {cols} {
     dict create columns [lmap c $cols {list [lindex $c 0] node [lindex $c 1] n {}}] width 10.0
 }
@@ -77,8 +81,8 @@ test paint-route-5 {a gate on a rail is refused} -body {
     knurl::paint::route [dict create columns {{1.0 gate VGND n {}}} width 5.0] {}
 } -returnCodes error -match glob -result {*a gate on rail net VGND*}
 
-# best fit: of two rows that both hold the piece, the one whose last piece ends nearest
-# before it wins, whichever row that is.
+# Of two rows that both hold the piece, the one whose last piece ends nearest before
+# it wins, whichever row that is.
 proc occ_with {row0 row1} {
     set occ [dict create]
     foreach layer {met1 met2 met3} { foreach r {0 1 2 3 4} { dict set occ $layer/$r {} } }
@@ -94,7 +98,58 @@ test paint-bestfit-2 {the nearer end on row 0 wins} -body {
     lindex [knurl::paint::best_fit [list $item] [occ_with {{0.0 4.5 a}} {{0.0 2.0 b}}]] 0 2
 } -result 0
 
-# The layout script: a missing, garbled or empty one fails.
+# --- Node contacts and gate pitch ---------------------------------------------
+
+# Node a between a 0.42 and a 0.50 n device, under a wider p diffusion
+set narrow {n 0.2 1.145 0.42 nfet_01v8_lvt}
+set wide   {n 0.855 2.0 0.50 nfet_01v8_lvt}
+set pwide  {p 0.2 2.0 0.86 pfet_01v8}
+proc node_placed {diffusions} {
+    dict create columns {{1.0 node a n {}} {1.5 node b p {}}} diff $diffusions width 2.3
+}
+test paint-node-1 {the contact height is the wider neighbour's, narrow then wide} -body {
+    knurl::paint::node_heights [node_placed [list $narrow $wide $pwide]]
+} -result {1.000 0.50 1.500 0.86}
+test paint-node-2 {the same, wide then narrow} -body {
+    knurl::paint::node_heights [node_placed [list $wide $narrow $pwide]]
+} -result {1.000 0.50 1.500 0.86}
+test paint-node-3 {a diffusion that ends at the node's x is not beside it} -body {
+    knurl::paint::node_heights [node_placed [list $narrow {n 1.0 2.0 0.50 nfet_01v8_lvt} $pwide]]
+} -result {1.000 0.42 1.500 0.86}
+
+# node_gate_um is max(0.34, 0.085 + 0.055 + l/2, 0.145 + 0.075 + l/2). The last term
+# is 0.08 above the second for every l, so the pitch binds up to l = 0.24 um and the
+# diffusion end above it: 0.34, 0.34, then 0.22 + 0.125 = 0.345.
+test paint-gate-1 {l 0.23: the column pitch binds} -body {
+    knurl::paint::node_gate_um 0.23
+} -result 0.34
+test paint-gate-2 {l 0.24: both terms give 0.34} -body {
+    knurl::paint::node_gate_um 0.24
+} -result 0.34
+test paint-gate-3 {l 0.25: the diffusion end binds} -body {
+    knurl::paint::node_gate_um 0.25
+} -result 0.345
+test paint-gate-4 {l 0.15 and 2.0} -body {
+    list [knurl::paint::node_gate_um 0.15] [knurl::paint::node_gate_um 2.0]
+} -result {0.34 1.22}
+
+# --- Labels -------------------------------------------------------------------
+
+test paint-label-1 {a probe lands on the metal of its segment} -body {
+    lmap layer {met1 met2 met3} {
+        lindex [knurl::paint::row_label [list n $layer 0 1.0 3.0 1.2 2.8 0 0] n 0] 0
+    }
+} -result {metal1 metal2 metal3}
+test paint-label-2 {a probe box sits at the segment's first column, x 1.2} -body {
+    lassign [knurl::paint::row_label {n met3 0 1.0 3.0 1.2 2.8 0 0} n 0] layer x1 y1 x2 y2 text index
+    list [format %.3f $x1] [format %.3f $x2] $text $index
+} -result {1.115 1.285 n 0}
+test paint-label-3 {a layer that is no routing metal fails} -body {
+    knurl::paint::row_label {n met4 0 1.0 3.0 1.2 2.8 0 0} n 0
+} -returnCodes error -match glob -result {*met4*}
+
+# --- Layout script ------------------------------------------------------------
+
 test paint-layout-1 {a missing layout script fails} -body {
     knurl::paint::read_layout [file join $cases no_such.layout.tcl]
 } -returnCodes error -match glob -result {*no such layout script file*}

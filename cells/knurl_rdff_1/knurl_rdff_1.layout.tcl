@@ -1,11 +1,10 @@
-# cells/knurl_rdff_1/knurl_rdff_1.layout.tcl: the stack order of knurl_rdff_1 for the
-# painter (knurl/paint.tcl). Each stack is a chain of series devices that share
-# diffusion, drawn left to right; the painter cuts a stack where the device type changes
-# and routes every net on the rows of met1, met2 and met3. Sizes come from the dict.
-#
-# The order keeps the long nets (ckp, ckn, cd1, sh, shb, s, en) short: it came from a
-# throwaway search over the orders of these 30 stacks that minimised the most segments
-# crossing any x (10), and was kept as it came. A first layout is clean, not compact.
+# ------------------------------------------------------------------------------
+# cells/knurl_rdff_1/knurl_rdff_1.layout.tcl
+# Stack order of knurl_rdff_1 for the painter.
+# ------------------------------------------------------------------------------
+# Each stack is a chain of series devices sharing diffusion, drawn left to right.
+# The order was chosen to keep the long nets (ckp, ckn, cd1, sh, shb, s, en) short.
+
 set stacks {
     {q_n}
     {ns_n}

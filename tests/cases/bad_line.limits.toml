@@ -1,3 +1,6 @@
-# tests/cases/bad_line.limits.toml: a line that is no TOML (a header left open).
+# ------------------------------------------------------------------------------
+# tests/cases/bad_line.limits.toml
+# A corner header left open.
+# ------------------------------------------------------------------------------
 [[corner]
 name = "tt"

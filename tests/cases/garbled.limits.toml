@@ -1,4 +1,7 @@
-# tests/cases/garbled.limits.toml: a [[corner]] whose vdd is garbled (1.8.0).
+# ------------------------------------------------------------------------------
+# tests/cases/garbled.limits.toml
+# A corner whose vdd is garbled.
+# ------------------------------------------------------------------------------
 kind = "cells"
 
 [[corner]]

@@ -1,4 +1,7 @@
-# tests/cases/garbled_brace.dict.tcl: the devices' brace is never closed.
+# ------------------------------------------------------------------------------
+# tests/cases/garbled_brace.dict.tcl
+# A sizing dict whose devices brace never closes.
+# ------------------------------------------------------------------------------
 set sizing {
     cell  garbled_brace
     drive 1

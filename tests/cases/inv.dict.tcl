@@ -1,5 +1,7 @@
-# tests/cases/inv.dict.tcl: a two-device inverter, the valid base case of tests/dict.test
-# and tests/cdl.test (tests/cases/inv.cdl is its CDL, written by hand).
+# ------------------------------------------------------------------------------
+# tests/cases/inv.dict.tcl
+# Two-device inverter, the valid base case.
+# ------------------------------------------------------------------------------
 set sizing {
     cell  inv
     drive 1

@@ -1,6 +1,10 @@
-# tests/cases/nand_stack.dict.tcl: a two-input NAND, for tests/paint.test: a series n
-# stack (MNA, MNB share the inner node x, which needs no contact), two parallel pfets,
-# and an lvt/plain mix to cut a stack by type.
+# ------------------------------------------------------------------------------
+# tests/cases/nand_stack.dict.tcl
+# Two-input NAND with a series n stack.
+# ------------------------------------------------------------------------------
+
+# The inner node x needs no contact. MPA and MPB differ in type, so a stack of both
+# is cut in two.
 set sizing {
     cell  nand_stack
     drive 1

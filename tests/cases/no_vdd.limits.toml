@@ -1,4 +1,7 @@
-# tests/cases/no_vdd.limits.toml: the ss [[corner]] has no vdd.
+# ------------------------------------------------------------------------------
+# tests/cases/no_vdd.limits.toml
+# A second corner without vdd.
+# ------------------------------------------------------------------------------
 [[corner]]
 name = "tt"
 process = "tt"

@@ -1,4 +1,7 @@
-# tests/cases/w_not_number.dict.tcl: MN's w is garbled (0.5.5).
+# ------------------------------------------------------------------------------
+# tests/cases/w_not_number.dict.tcl
+# A sizing dict with a garbled w.
+# ------------------------------------------------------------------------------
 set sizing {
     cell  w_not_number
     drive 1

@@ -2,57 +2,86 @@
 
 knurl is a SKY130 standard-cell library of Razor error-detecting flip-flops, after the
 Razor flip-flop of "A Self-Tuning DVS Processor Using Delay-Error Detection and
-Correction" (Das et al., IEEE JSSC 41(4), 2006), Section III. It sizes and draws the cells
-with Tcl around Magic, ngspice and the sign-off command `signoff`; each cell's sizing dict
-(`cells/CELL/CELL.dict.tcl`) is the one source of its circuit, and Tcl procedures paint
-its layout in Magic from that dict (`knurl/paint.tcl`, `cells/CELL/CELL.layout.tcl`).
+Correction" (Das et al., IEEE JSSC 41(4), 2006), Section III. Each cell's sizing dict
+(`cells/CELL/CELL.dict.tcl`) is the one source of its circuit. Tcl procedures paint its
+layout in Magic from that dict, and the sign-off command `signoff` judges the views.
 
-## Commands
+## 1. Cells
 
-    make            # paint every cell in Magic and write its views (CDL, LEF, Verilog)
-    make test       # unit tests, paint, the paint across the bounds, signoff, the open list
+The library holds one cell so far.
 
-`make test` (the test command that `.ci/run` calls) runs, in order: the tcltest suites
-(`tests/all.tcl`, ending on `N passed, N failed`); the paint of every cell (the `.mag`
-only: it never rewrites a committed view); `tests/paint_bounds.tcl`, which paints each
-cell at its bounds' minimum, maximum and four fixed-seed draws, each in a worker folder
-of its own, through `signoff run --only drc,lvs`; `signoff run signoff/knurl.toml` on the
-committed views; and last the open list, `signoff/pending`.
+| cell | function | pins | state |
+|---|---|---|---|
+| knurl_rdff_1 | Razor flip-flop, drive 1 | D CLK RESTORE PRE_N Q ERROR VPWR VGND VPB VNB | LVS-clean first layout, 83.72 um wide; open items in `signoff/pending` |
 
-The command line is `bin/knurl`:
+## 2. Commands
 
-    bin/knurl check CELL    # load and validate cells/CELL/CELL.dict.tcl
-    bin/knurl cdl CELL      # write cells/CELL/CELL.cdl
-    bin/knurl paint CELL    # paint cells/CELL/CELL.mag in Magic; its LEF to build/paint/
-    bin/knurl views CELL    # write the committed views: CELL.cdl, CELL.v, CELL.lef
+The build and the tests are run with make.
 
-## Sign-off
+| command | what it does |
+|---|---|
+| `make` | paints every cell in Magic and writes its committed views (CDL, LEF, Verilog) |
+| `make test` | the test command that `.ci/run` calls (section 3) |
+| `bin/knurl check CELL` | loads and validates `cells/CELL/CELL.dict.tcl` |
+| `bin/knurl cdl CELL` | writes `cells/CELL/CELL.cdl` |
+| `bin/knurl paint CELL` | paints `cells/CELL/CELL.mag` in Magic, its LEF to `build/paint/` |
+| `bin/knurl views CELL` | writes the committed views `CELL.cdl`, `CELL.v` and `CELL.lef` |
 
-knurl needs `signoff` (on PATH, not part of this project): it is the project's sign-off,
-and only its last line `SIGNOFF PASS` signs a release off. `SIGNOFF OPEN` means that
-every item that failed is listed, with its reason, in `signoff/pending`, the one list of
-what is not met yet (it also holds every cell, spec row and fault of the plan not built
-yet); no release is cut while it holds a row. `signoff/knurl.limits.toml` is the locked
-copy of the specification's limits and is never edited here.
+The behaviour bench can also be run on the CDL, at schematic level, while designing:
 
-## Tools
+    signoff sim signoff/knurl.toml rdff1_behaviour --corner tt --schematic
 
-- tclsh (Tcl 8.6) with tcllib (tcltest, json)
-- Magic (sky130A's magicrc under `$PDK_ROOT`)
-- ngspice
-- signoff
+## 3. Tests
 
-`.ci/run` installs tcl, tcllib, rsync and make with apt-get when they are missing, checks
-that magic, ngspice and signoff are on PATH, and runs `make test` with an empty HOME.
+`make test` runs these steps in order.
 
-## Layout
+| step | what it runs | closing line |
+|---|---|---|
+| unit tests | the tcltest suites, `tests/all.tcl` | `N passed, N failed` |
+| paint | every cell's `.mag`; no committed view is rewritten | |
+| paint across the bounds | `tests/paint_bounds.tcl`: each cell at all-minimum, all-maximum and four fixed-seed sizings, each in a worker folder of its own, through `signoff run --only drc,lvs` | `paint_bounds: N passed, N missed, N failed` |
+| sign-off | `signoff run signoff/knurl.toml` on the committed views | the verdict |
+| open list | prints `signoff/pending` | |
 
-    bin/knurl         command line (a dispatch table; one row a command)
-    knurl/            the Tcl packages: config, dict, cdl, limits, paint (with paint_cell.tcl,
-                      Magic's batch script), verilog
-    config/           slice.tcl (the cell template), corners.tcl (the corners)
-    cells/CELL/       a cell's sources (dict, layout script) and committed views (CDL, LEF, Verilog)
-    benches/          SPICE decks
-    signoff/          knurl.toml, knurl.limits.toml (locked copy), pending (the open list)
-    docs/review.md    the design review's findings and what shows each closed
-    tests/            tcltest suites (*.test), all.tcl, paint_bounds.tcl; cases/ holds their inputs
+A sizing of the bounds run that fails is a miss when `signoff/pending` lists it as
+`plan:bounds:CELL:CASE`; an unlisted one fails. `.ci/run` installs what the tests need,
+runs `make test` with an empty HOME and closes on `knurl: N passed, N missed, N failed`.
+
+## 4. Sign-off
+
+knurl needs `signoff` on PATH. It is not part of this project. It is the project's
+sign-off, and only its last line `SIGNOFF PASS` signs a release off. `SIGNOFF OPEN` means
+that every item that failed is listed, with its reason, in `signoff/pending`, the one list
+of what is not met yet. The list also holds every cell, spec row and fault of the library
+that is not built yet, and no release is cut while it holds a row.
+`signoff/knurl.limits.toml` is the locked copy of the specification's limits and is never
+edited here.
+
+## 5. Tools
+
+The following tools must be installed.
+
+| tool | use |
+|---|---|
+| tclsh 8.6 with tcltest | knurl itself and its tests |
+| Magic, with sky130A's magicrc under `$PDK_ROOT` | painting and LEF |
+| ngspice | benches |
+| signoff | sign-off |
+
+`.ci/run` installs tcl and make with apt-get when they are missing and
+checks that magic, ngspice and signoff are on PATH.
+
+## 6. Repository layout
+
+The files are arranged as follows.
+
+| path | contents |
+|---|---|
+| `bin/knurl` | command line, a dispatch table with one row a command |
+| `knurl/` | Tcl packages: config, dict, cdl, limits, paint (with `paint_cell.tcl`, Magic's batch script), verilog |
+| `config/` | `slice.tcl` (the cell template), `corners.tcl` |
+| `cells/CELL/` | a cell's sources (dict, layout script) and committed views (CDL, LEF, Verilog) |
+| `benches/` | corner-free SPICE benches that signoff runs |
+| `signoff/` | `knurl.toml`, `knurl.limits.toml` (locked copy), `pending` |
+| `doc/design_review.rst` | the design review's findings and what covers each |
+| `tests/` | tcltest suites, `all.tcl`, `paint_bounds.tcl`; `cases/` holds their inputs |
