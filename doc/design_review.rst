@@ -12,7 +12,7 @@ knurl design review findings
 ========
 
 This is the project's one review table. It holds every finding of the design review of
-the knurl plan (the first round, findings 1 to 11, and the second round on row-cell
+the library's design (the first round, findings 1 to 11, and the second round on row-cell
 density, findings 12 to 16) and every case of the project's own second review (cases
 R1 to R5). Each row gives the failing case, its severity, the fix or the reason for
 none, the test or run that covers it, and its state.
@@ -38,7 +38,7 @@ Severity is graded as follows.
 2. First round
 ==============
 
-The first round read the plan, the locked limits and the sign-off manual before any
+The first round read the design, the locked limits and the sign-off manual before any
 code was written. Its findings are listed below.
 
 .. list-table::
@@ -205,7 +205,7 @@ LU.2 and LU.3 as a tapless row cell. Its findings are listed below.
 4. The project's second review
 ==============================
 
-The project's own second review read the plan and the specification. Nothing in it was
+The project's own second review read the design and the specification. Nothing in it was
 simulated. Its cases are listed below.
 
 .. list-table::
