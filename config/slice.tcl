@@ -53,6 +53,14 @@ namespace eval knurl::slice {
     variable rows_met3      {0 2 4}
     variable gate_contact_y_um 1.16
 
+    # Row-cell width bar: sky130hd's tapcell (-distance 14) leaves 59 free sites
+    # between taps in inner rows
+    variable width_bar_sites 59
+
+    # The slice's vertical met2 tracks take 11 sites from the Razor cell's left side
+    # (0.46 um pitch, offset 0.23); a row cell keeps its own met2 out of this span
+    variable track_span_um  {0.0 5.06}
+
     # Shared met2 lines of the register slice, which reads them when it is built.
     # ERROR outputs are static drivers and are never joined, so each bit has its own
     # ERR track to the restore generator.

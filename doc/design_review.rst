@@ -168,14 +168,19 @@ LU.2 and LU.3 as a tapless row cell. Its findings are listed below.
        cell fails detailed placement.
      - high
      - A row cell is at most 59 sites (27.14 um); wide cells go in inner rows.
-     - Nothing yet. The painter has no width bar, and the first layout is 182 sites.
-     - open, ``knurl:drc:knurl_rdff_1/LU.2``, ``LU.3``
+     - ``config/slice.tcl`` states the bar (``width_bar_sites``); ``bin/knurl width``
+       prints it beside the count and the drawn width. The painter does not yet refuse
+       a wider paint, and the first layout is 182 sites.
+     - open, ``plan:painter:width_bar``, ``knurl:drc:knurl_rdff_1/LU.2``, ``LU.3``
    * - 13
      - An hvt pfet over an lvt nfet fails lvtn.9 with the template's diffusion rows.
      - high
      - A pfet_01v8_hvt gate keeps 0.74 um from every nfet_01v8_lvt gate; it pairs with an
        nfet_01v8 or with no n gate.
-     - Nothing yet. The first painter never shares a column between n and p.
+     - ``knurl::place::pairable`` refuses the pair and the placer's geometry keeps 0.74 um
+       between such gates in neighbouring columns (``tests/place.test``); the count
+       charges a missing flank (``tests/width.test``, width-5 and width-6). The painter
+       that draws shared columns is not built.
      - open, ``plan:painter:compact``
    * - 14
      - One tap a bit leaves the far diffusion of a 27 um cell about 27 um from a tap in
@@ -199,8 +204,36 @@ LU.2 and LU.3 as a tapless row cell. Its findings are listed below.
      - high
      - The painter counts the least width before placing; over the bar the slice file is
        relieved (a second gate-contact height), never the bar.
-     - Nothing yet. The count is not built.
-     - open, ``plan:painter:least_width``
+     - ``bin/knurl width`` (``knurl::place::least_width``, ``tests/width.test`` against
+       hand counts) gives 29.28 um (64 sites) for the unchanged dict. The relief the fix
+       names does not fit the template (finding 17).
+     - open, ``plan:painter:width_bar``
+
+Found after the second round, by the count of finding 16:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 27 26 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 17
+     - The second gate-contact height does not fit, and the bar stays below the least
+       width. Two poly contacts one above the other need 1.075 um of height between the
+       rows (licon.14, licon.8, poly.2, licon.9 with psdm.5a), and the gap at the widest
+       fingers is 0.60 um. Without it the unchanged dict counts 29.28 um: 46 gate lines
+       with their pads take 25.39 um, and the n row's 18 odd-degree nets force four
+       breaks that no empty column holds.
+     - high
+     - None in the template alone. The bar needs fewer gate lines or shorter long ones
+       in the dict (the third fingers of the skewed inverters and the L 2.0 detector clock
+       device take 2.7 um), a change of circuit that the specification's owner decides.
+     - ``bin/knurl width knurl_rdff_1``; ``reports/layout.md``.
+     - open, ``plan:painter:width_bar``
 
 4. The project's second review
 ==============================

@@ -1,0 +1,652 @@
+# ------------------------------------------------------------------------------
+# knurl/place.tcl
+# Column placement of a compact row cell.
+# ------------------------------------------------------------------------------
+# A cell is a sequence of columns. Each column holds at most one n finger and one
+# p finger; when it holds both they share one poly line, so one gate net. The
+# fingers of each row, read left to right, form diffusion chains, each finger turned
+# so that neighbours share a source or drain wherever they can. Lengths in um.
+
+package require Tcl 8.6
+package require knurl::config
+package require knurl::dict
+
+namespace eval knurl::place {
+    # Rules of the compact style (sky130A, full rules)
+    variable pad_w_um        0.27   ;# poly pad, licon 0.17 and 0.05 each side
+    variable poly_space_um   0.21   ;# poly.2
+    variable gap_plain_um    0.21   ;# gate to gate over an uncontacted node
+    variable gap_contact_um  0.28   ;# 0.055 + licon 0.17 + 0.055, licon.11
+    variable gap_break_um    0.84   ;# 0.285 to each diffusion's end and 0.27 between, difftap.3
+    variable gap_vt_um       0.36   ;# lvtn.3a, hvtp.4
+    variable gap_vt_diff_um  0.415  ;# lvtn.3b, within one diffusion
+    variable gap_step_um     0.325  ;# a wider diffusion 0.25 past its gate (poly.7), 0.075 short of the next (poly.4)
+    variable lvtn_hvtp_um    0.74   ;# lvtn.9
+    variable contact_um      0.14   ;# gate edge to node contact centre, 0.055 + 0.085
+    variable end_um          0.985  ;# cell side to the first gate edge
+
+    # Search
+    variable moves           40000
+    variable seed            1
+    variable span_weight     0.02
+    variable density_weight  0.5
+    variable density_free    6
+}
+
+# --- Fingers ------------------------------------------------------------------
+
+# Every finger of every device, in the dict's device order: a dict of parallel lists
+# (device polarity type vt l gate a b). A finger's a and b are its left and right
+# nets before it is turned; fingers of one device alternate.
+proc knurl::place::fingers {sizing} {
+    set table [dict create device {} finger {} polarity {} type {} vt {} l {} w {} gate {} a {} b {}]
+    foreach name [knurl::dict::devices $sizing] {
+        set device [knurl::dict::device $sizing $name]
+        set type [dict get $device type]
+        for {set k 0} {$k < [dict get $device nf]} {incr k} {
+            set s [dict get $device s]
+            set d [dict get $device d]
+            lassign [expr {$k % 2 == 0 ? [list $s $d] : [list $d $s]}] a b
+            dict lappend table device   $name
+            dict lappend table finger   $k
+            dict lappend table polarity [knurl::dict::polarity $type]
+            dict lappend table type     $type
+            dict lappend table vt       [vt $type]
+            dict lappend table l        [dict get $device l]
+            dict lappend table w        [dict get $device w]
+            dict lappend table gate     [dict get $device g]
+            dict lappend table a        $a
+            dict lappend table b        $b
+        }
+    }
+    return $table
+}
+
+proc knurl::place::vt {type} {
+    switch -- $type {
+        nfet_01v8_lvt - pfet_01v8_lvt { return lvt }
+        pfet_01v8_hvt                 { return hvt }
+        default                       { return svt }
+    }
+}
+
+# May n finger i and p finger j share a column?
+proc knurl::place::pairable {table i j} {
+    if {[lindex [dict get $table gate] $i] ne [lindex [dict get $table gate] $j]} { return 0 }
+    if {[lindex [dict get $table vt] $i] eq "lvt" && [lindex [dict get $table vt] $j] eq "hvt"} { return 0 }
+    return 1
+}
+
+# --- Columns ------------------------------------------------------------------
+
+# First columns: each finger in the dict's order, with the first free finger of the
+# other row that it may pair with; a column is {n p}, -1 for an empty side.
+proc knurl::place::initial {table} {
+    set polarity [dict get $table polarity]
+    set count [llength $polarity]
+    set used [lrepeat $count 0]
+    set columns {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $used $i]} continue
+        lset used $i 1
+        set partner -1
+        for {set j 0} {$j < $count} {incr j} {
+            if {[lindex $used $j] || [lindex $polarity $j] eq [lindex $polarity $i]} continue
+            set ok [expr {[lindex $polarity $i] eq "n" ? [pairable $table $i $j] : [pairable $table $j $i]}]
+            if {$ok} { set partner $j; break }
+        }
+        if {$partner >= 0} { lset used $partner 1 }
+        lappend columns [expr {[lindex $polarity $i] eq "n" ? [list $i $partner] : [list $partner $i]}]
+    }
+    return $columns
+}
+
+# Check a column list against its fingers: every finger once, pairs legal.
+proc knurl::place::check {table columns} {
+    set count [llength [dict get $table polarity]]
+    set seen [lrepeat $count 0]
+    foreach column $columns {
+        lassign $column n p
+        if {$n < 0 && $p < 0} { error "knurl::place: an empty column" }
+        foreach id [list $n $p] side {n p} {
+            if {$id < 0} continue
+            if {[lindex [dict get $table polarity] $id] ne $side} {
+                error "knurl::place: finger [finger_name $table $id] stands in the $side row"
+            }
+            if {[lindex $seen $id]} { error "knurl::place: finger [finger_name $table $id] is placed twice" }
+            lset seen $id 1
+        }
+        if {$n >= 0 && $p >= 0 && ![pairable $table $n $p]} {
+            error "knurl::place: [finger_name $table $n] and [finger_name $table $p] cannot share a column"
+        }
+    }
+    for {set id 0} {$id < $count} {incr id} {
+        if {![lindex $seen $id]} { error "knurl::place: finger [finger_name $table $id] is not placed" }
+    }
+}
+
+proc knurl::place::finger_name {table id} {
+    return [lindex [dict get $table device] $id].[lindex [dict get $table finger] $id]
+}
+
+# --- Rows ---------------------------------------------------------------------
+
+# Turn the fingers of one row for the fewest breaks, by dynamic programming over the
+# two turns of each finger. Returns a list of {column finger left right}.
+proc knurl::place::orient {table row_fingers} {
+    set count [llength $row_fingers]
+    if {$count == 0} { return {} }
+    set a [dict get $table a]
+    set b [dict get $table b]
+    set costs {}
+    set backs {}
+    set previous {}
+    foreach item $row_fingers {
+        lassign $item column id
+        set turns [list [list [lindex $a $id] [lindex $b $id]] [list [lindex $b $id] [lindex $a $id]]]
+        if {$previous eq ""} {
+            lappend costs {0 0}
+            lappend backs {0 0}
+        } else {
+            set last_costs [lindex $costs end]
+            set row_cost {}
+            set row_back {}
+            foreach turn $turns {
+                set best 1e9
+                set from 0
+                foreach p {0 1} {
+                    set c [lindex $last_costs $p]
+                    if {[lindex $previous $p 1] ne [lindex $turn 0]} { incr c }
+                    if {$c < $best} { set best $c; set from $p }
+                }
+                lappend row_cost $best
+                lappend row_back $from
+            }
+            lappend costs $row_cost
+            lappend backs $row_back
+        }
+        lappend all $turns
+        set previous $turns
+    }
+    set o [expr {[lindex $costs end 1] < [lindex $costs end 0] ? 1 : 0}]
+    set chosen [lrepeat $count 0]
+    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
+        lset chosen $k $o
+        set o [lindex $backs $k $o]
+    }
+    set out {}
+    foreach item $row_fingers o $chosen turns $all {
+        lassign $item column id
+        lassign [lindex $turns $o] left right
+        lappend out [list $column $id $left $right]
+    }
+    return $out
+}
+
+# The fingers of one row in column order: {column finger} pairs.
+proc knurl::place::row_fingers {columns side} {
+    set index [expr {$side eq "n" ? 0 : 1}]
+    set out {}
+    set c 0
+    foreach column $columns {
+        set id [lindex $column $index]
+        if {$id >= 0} { lappend out [list $c $id] }
+        incr c
+    }
+    return $out
+}
+
+# --- Geometry -----------------------------------------------------------------
+
+# Positions of the columns and the cell's width. `inner` lists the nets that need no
+# contact (a series node inside one chain). Returns a dict: x (column centres),
+# width, rows (the oriented rows, n then p), nodes ({net x row} of every contact).
+proc knurl::place::geometry {table columns inner} {
+    variable pad_w_um
+    variable poly_space_um
+    variable gap_plain_um
+    variable gap_contact_um
+    variable gap_break_um
+    variable gap_vt_um
+    variable gap_vt_diff_um
+    variable lvtn_hvtp_um
+    variable contact_um
+    variable end_um
+    variable gap_step_um
+    set lengths [dict get $table l]
+    set widths [dict get $table w]
+    set vts [dict get $table vt]
+    set count [llength $columns]
+
+    # Least distance to the previous finger of the same row
+    set rows [dict create n [orient $table [row_fingers $columns n]] \
+                          p [orient $table [row_fingers $columns p]]]
+    set need [lrepeat $count {}]
+    set nodes {}
+    foreach side {n p} {
+        set prev ""
+        foreach item [dict get $rows $side] {
+            lassign $item column id left right
+            set l [lindex $lengths $id]
+            if {$prev eq ""} {
+                lset need $column [concat [lindex $need $column] [list [list -1 [expr {$end_um + $l / 2.0}]]]]
+                lappend nodes [list $left $column -1 $side]
+            } else {
+                lassign $prev pcol pid pleft pright
+                set pl [lindex $lengths $pid]
+                set shared [expr {$pright eq $left}]
+                set contacted [expr {!$shared || $left ni $inner}]
+                if {!$shared} {
+                    set gap $gap_break_um
+                    lappend nodes [list $pright $pcol 1 $side] [list $left $column -1 $side]
+                } elseif {$contacted} {
+                    set gap $gap_contact_um
+                    lappend nodes [list $left $pcol 0 $side]
+                } else {
+                    set gap $gap_plain_um
+                }
+                if {$shared && [lindex $widths $pid] != [lindex $widths $id]} {
+                    set gap [expr {max($gap, $gap_step_um)}]
+                }
+                if {[lindex $vts $pid] ne [lindex $vts $id]} {
+                    set gap [expr {max($gap, $shared ? $gap_vt_diff_um : $gap_vt_um)}]
+                }
+                lset need $column [concat [lindex $need $column] [list [list $pcol [expr {($pl + $l) / 2.0 + $gap}]]]]
+            }
+            set prev $item
+        }
+        if {$prev ne ""} { lappend nodes [list [lindex $prev 3] [lindex $prev 0] 1 $side] }
+    }
+
+    # Pad width of each column: the wider of the pad and its lines
+    set pads {}
+    foreach column $columns {
+        set w $pad_w_um
+        foreach id $column { if {$id >= 0} { set w [expr {max($w, [lindex $lengths $id])}] } }
+        lappend pads $w
+    }
+
+    # Left to right
+    set x {}
+    set hvt_p {}
+    set lvt_n {}
+    for {set c 0} {$c < $count} {incr c} {
+        set xc [expr {$end_um + [lindex $pads $c] / 2.0}]
+        if {$c > 0} {
+            set xc [expr {max($xc, [lindex $x end] + ([lindex $pads $c-1] + [lindex $pads $c]) / 2.0 + $poly_space_um)}]
+        }
+        foreach item [lindex $need $c] {
+            lassign $item from distance
+            set base [expr {$from < 0 ? 0.0 : [lindex $x $from]}]
+            set xc [expr {max($xc, $base + $distance)}]
+        }
+        lassign [lindex $columns $c] n p
+        if {$p >= 0 && [lindex $vts $p] eq "hvt"} {
+            foreach item $lvt_n {
+                lassign $item xo lo
+                set xc [expr {max($xc, $xo + ($lo + [lindex $lengths $p]) / 2.0 + $lvtn_hvtp_um)}]
+            }
+        }
+        if {$n >= 0 && [lindex $vts $n] eq "lvt"} {
+            foreach item $hvt_p {
+                lassign $item xo lo
+                set xc [expr {max($xc, $xo + ($lo + [lindex $lengths $n]) / 2.0 + $lvtn_hvtp_um)}]
+            }
+        }
+        lappend x $xc
+        if {$p >= 0 && [lindex $vts $p] eq "hvt"} { lappend hvt_p [list $xc [lindex $lengths $p]] }
+        if {$n >= 0 && [lindex $vts $n] eq "lvt"} { lappend lvt_n [list $xc [lindex $lengths $n]] }
+    }
+
+    # Right end: every row's last finger and the last pad
+    set right [expr {[lindex $x end] + [lindex $pads end] / 2.0 + $end_um}]
+    foreach side {n p} {
+        set last [lindex [dict get $rows $side] end]
+        if {$last eq ""} continue
+        lassign $last column id
+        set right [expr {max($right, [lindex $x $column] + [lindex $lengths $id] / 2.0 + $end_um)}]
+    }
+    set site $knurl::slice::site_w_um
+    set width [expr {ceil($right / $site - 1e-9) * $site}]
+
+    # Contacts: {net x side}, a node's x from its column and where it stands
+    set contacts {}
+    foreach node $nodes {
+        lassign $node net column where side
+        set half [expr {[lindex $lengths [lindex [lindex $columns $column] [expr {$side eq "n" ? 0 : 1}]]] / 2.0}]
+        set xc [lindex $x $column]
+        switch -- $where {
+            -1 { set xn [expr {$xc - $half - $contact_um}] }
+             1 { set xn [expr {$xc + $half + $contact_um}] }
+             0 { set xn [expr {$xc + $half + $contact_um}] }
+        }
+        lappend contacts [list $net $xn $side]
+    }
+    return [dict create x $x width [format %.2f $width] rows $rows contacts $contacts]
+}
+
+# --- Least width --------------------------------------------------------------
+
+# The least width of a cell, counted from its dict and the template before anything
+# is placed: gate lines, their pads and spaces, the cell's ends, diffusion breaks and
+# threshold windows. Returns a dict of the parts and the total in um and sites.
+proc knurl::place::least_width {sizing} {
+    variable pad_w_um
+    variable poly_space_um
+    variable gap_break_um
+    variable lvtn_hvtp_um
+    variable end_um
+    knurl::dict::validate $sizing "(dict given to knurl::place)"
+    set table [fingers $sizing]
+    set l_min $knurl::slice::l_min_um
+    set pitch [expr {$pad_w_um + $poly_space_um}]
+
+    # Lines: per gate net, each hvt p finger over an svt n finger where one is left,
+    # then the other p fingers over the other n fingers, longest with longest; the
+    # rest stand alone. A line with no lvt n gate can flank the hvt lines.
+    set by_net [dict create]
+    foreach polarity [dict get $table polarity] vt [dict get $table vt] l [dict get $table l] \
+            gate [dict get $table gate] {
+        dict lappend by_net $gate [list $l $polarity $vt]
+    }
+    set lines {}
+    set hvt_lines 0
+    set lvt_n_lines 0
+    set flanks 0
+    dict for {gate list} $by_net {
+        set p_hvt {}
+        set p_other {}
+        set n_svt {}
+        set n_all {}
+        foreach item [lsort -real -decreasing -index 0 $list] {
+            lassign $item l polarity vt
+            if {$polarity eq "p"} {
+                if {$vt eq "hvt"} { lappend p_hvt $l } else { lappend p_other $l }
+            } elseif {$vt eq "lvt"} {
+                lappend n_all [list $l lvt]
+            } else {
+                lappend n_svt $l
+            }
+        }
+        incr hvt_lines [llength $p_hvt]
+        foreach l $p_hvt {
+            if {[llength $n_svt]} {
+                lappend lines [expr {max($l, [lindex $n_svt 0])}]
+                set n_svt [lrange $n_svt 1 end]
+            } else {
+                lappend lines $l
+            }
+        }
+        foreach l $n_svt { lappend n_all [list $l svt] }
+        set n_all [lsort -real -decreasing -index 0 $n_all]
+        set count [expr {max([llength $p_other], [llength $n_all])}]
+        for {set i 0} {$i < $count} {incr i} {
+            set lp [lindex $p_other $i]
+            lassign [lindex $n_all $i] ln vt
+            lappend lines [expr {max($lp eq "" ? 0.0 : $lp, $ln eq "" ? 0.0 : $ln)}]
+            if {$vt eq "lvt"} { incr lvt_n_lines } else { incr flanks }
+        }
+    }
+
+    # Pads and spaces, and the ends beside the two narrowest pads
+    set pads 0.0
+    set overhangs {}
+    foreach l $lines {
+        set w [expr {max($pad_w_um, $l)}]
+        set pads [expr {$pads + $w}]
+        lappend overhangs [expr {($l - $w) / 2.0}]
+    }
+    set count [llength $lines]
+    set pads [expr {$pads + ($count - 1) * $poly_space_um}]
+    set overhangs [lsort -real $overhangs]
+    set ends [expr {2 * $end_um + ($count == 1 ? 2 * [lindex $overhangs 0] : [lindex $overhangs 0] + [lindex $overhangs 1])}]
+
+    # Breaks: chains of each row's graph less one. A break costs nothing beside a
+    # line with no gate in that row, and the two rows may share a break.
+    set breaks 0
+    foreach side {n p} {
+        set fingers_in_row [llength [lsearch -all -exact [dict get $table polarity] $side]]
+        set empty [expr {$count - $fingers_in_row}]
+        set breaks [expr {max($breaks, [chains $table $side] - 1 - $empty)}]
+    }
+    set break_um [expr {$breaks * ($gap_break_um + $l_min - $pitch)}]
+
+    # Windows: the hvt lines stand together, flanked by lines with no lvt n gate or
+    # by a side of the cell; a missing flank costs the spacing of lvtn.9
+    set windows 0
+    if {$hvt_lines > 0 && $lvt_n_lines > 0} {
+        set windows [expr {max(0, 1 - $flanks)}]
+    }
+    set window_um [expr {$windows * max(0.0, $lvtn_hvtp_um + $l_min - $pitch)}]
+
+    set total [expr {$pads + $ends + $break_um + $window_um}]
+    set site $knurl::slice::site_w_um
+    return [dict create lines $count pads_um [format %.3f $pads] ends_um [format %.3f $ends] \
+        breaks $breaks breaks_um [format %.3f $break_um] windows $windows windows_um [format %.3f $window_um] \
+        total_um [format %.3f $total] sites [expr {int(ceil($total / $site - 1e-9))}]]
+}
+
+# Width of a LEF macro, from its one SIZE line
+proc knurl::place::lef_width {path} {
+    if {![file isfile $path]} { error "knurl::place: no LEF $path" }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set sizes [regexp -all -inline -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;\s*$} $text]
+    if {[llength $sizes] != 3} {
+        error "knurl::place: $path has [expr {[llength $sizes] / 3}] SIZE lines, not one"
+    }
+    set width [lindex $sizes 1]
+    if {![string is double -strict $width] || $width <= 0} {
+        error "knurl::place: $path: SIZE width '$width' is not a positive number"
+    }
+    return $width
+}
+
+# Chains that cover one row's fingers: per connected part of the row's graph (nets
+# joined by fingers), half its odd-degree nets, and at least one
+proc knurl::place::chains {table side} {
+    set degree [dict create]
+    set parent [dict create]
+    foreach polarity [dict get $table polarity] a [dict get $table a] b [dict get $table b] {
+        if {$polarity ne $side} continue
+        dict incr degree $a
+        dict incr degree $b
+        foreach net [list $a $b] { if {![dict exists $parent $net]} { dict set parent $net $net } }
+        set ra [root $parent $a]
+        set rb [root $parent $b]
+        if {$ra ne $rb} { dict set parent $ra $rb }
+    }
+    set odd [dict create]
+    set parts [dict create]
+    dict for {net d} $degree {
+        set r [root $parent $net]
+        dict set parts $r 1
+        if {$d % 2} { dict incr odd $r }
+    }
+    set chains 0
+    foreach r [dict keys $parts] {
+        set o [expr {[dict exists $odd $r] ? [dict get $odd $r] : 0}]
+        incr chains [expr {max(1, $o / 2)}]
+    }
+    return $chains
+}
+
+# Pair two lists of lengths, longest with longest: {paired_lines rest_a rest_b}
+proc knurl::place::pair_lines {a b} {
+    set count [expr {min([llength $a], [llength $b])}]
+    set paired {}
+    for {set i 0} {$i < $count} {incr i} { lappend paired [expr {max([lindex $a $i], [lindex $b $i])}] }
+    return [list $paired [lrange $a $count end] [lrange $b $count end]]
+}
+
+proc knurl::place::root {parent net} {
+    while {[dict get $parent $net] ne $net} { set net [dict get $parent $net] }
+    return $net
+}
+
+# --- Cost ---------------------------------------------------------------------
+
+# Terminals of each routed net: {net {x ...}} from the gates and the contacts,
+# rails left out.
+proc knurl::place::terminals {table columns geometry} {
+    set gates [dict get $table gate]
+    set out [dict create]
+    foreach column $columns xc [dict get $geometry x] {
+        set seen {}
+        foreach id $column {
+            if {$id < 0} continue
+            set net [lindex $gates $id]
+            if {$net in $seen || $net in {VPWR VGND}} continue
+            lappend seen $net
+            dict lappend out $net $xc
+        }
+    }
+    foreach contact [dict get $geometry contacts] {
+        lassign $contact net xn
+        if {$net in {VPWR VGND}} continue
+        dict lappend out $net $xn
+    }
+    return $out
+}
+
+# Total span and the most nets across any x
+proc knurl::place::spans {terminals} {
+    set total 0.0
+    set events {}
+    dict for {net xs} $terminals {
+        if {[llength $xs] < 2} continue
+        set lo [tcl::mathfunc::min {*}$xs]
+        set hi [tcl::mathfunc::max {*}$xs]
+        set total [expr {$total + $hi - $lo}]
+        lappend events [list $lo 1] [list $hi -1]
+    }
+    set most 0
+    set now 0
+    foreach event [lsort -real -index 0 [lsort -integer -index 1 $events]] {
+        incr now [lindex $event 1]
+        if {$now > $most} { set most $now }
+    }
+    return [list $total $most]
+}
+
+proc knurl::place::cost {table columns inner} {
+    variable span_weight
+    variable density_weight
+    variable density_free
+    set geometry [geometry $table $columns $inner]
+    lassign [spans [terminals $table $columns $geometry]] total most
+    set width [dict get $geometry width]
+    return [list [expr {$width + $span_weight * $total + $density_weight * max(0, $most - $density_free)}] \
+                 $width $total $most]
+}
+
+# --- Search -------------------------------------------------------------------
+
+# Nets that need no contact: inner series nodes of the dict
+proc knurl::place::inner_nets {sizing} {
+    set ports [knurl::dict::ports $sizing]
+    set probes [knurl::dict::probes $sizing]
+    set inner {}
+    dict for {net uses} [knurl::dict::net_uses $sizing] {
+        if {$net in $ports || $net in $probes || [llength $uses] != 2} continue
+        set ok 1
+        foreach use $uses {
+            lassign $use device terminal
+            if {$terminal ni {d s} || [dict get [knurl::dict::device $sizing $device] nf] != 1} { set ok 0 }
+        }
+        if {$ok} { lappend inner $net }
+    }
+    return $inner
+}
+
+# One random move on a column list; returns the new list, or "" when the move does
+# not apply.
+proc knurl::place::move {table columns} {
+    set count [llength $columns]
+    set i [expr {int(rand() * $count)}]
+    set j [expr {int(rand() * $count)}]
+    switch -- [expr {int(rand() * 5)}] {
+        0 {
+            # Swap
+            if {$i == $j} { return "" }
+            set a [lindex $columns $i]
+            lset columns $i [lindex $columns $j]
+            lset columns $j $a
+        }
+        1 {
+            # Move one column
+            if {$i == $j} { return "" }
+            set a [lindex $columns $i]
+            set columns [linsert [lreplace $columns $i $i] $j $a]
+        }
+        2 {
+            # Reverse a run
+            if {$i > $j} { lassign [list $i $j] j i }
+            if {$j - $i < 1} { return "" }
+            set columns [concat [lrange $columns 0 $i-1] [lreverse [lrange $columns $i $j]] [lrange $columns $j+1 end]]
+        }
+        3 {
+            # Split a shared column
+            lassign [lindex $columns $i] n p
+            if {$n < 0 || $p < 0} { return "" }
+            set side [expr {rand() < 0.5}]
+            set first [expr {$side ? [list $n -1] : [list -1 $p]}]
+            set second [expr {$side ? [list -1 $p] : [list $n -1]}]
+            set columns [lreplace $columns $i $i $first $second]
+        }
+        4 {
+            # Join a lone finger with a lone partner
+            lassign [lindex $columns $i] n p
+            if {$n >= 0 && $p >= 0} { return "" }
+            set found {}
+            for {set k 0} {$k < $count} {incr k} {
+                lassign [lindex $columns $k] kn kp
+                if {$n >= 0 && $kn < 0 && $kp >= 0 && [pairable $table $n $kp]} { lappend found $k }
+                if {$p >= 0 && $kp < 0 && $kn >= 0 && [pairable $table $kn $p]} { lappend found $k }
+            }
+            if {$found eq ""} { return "" }
+            set k [lindex $found [expr {int(rand() * [llength $found])}]]
+            lassign [lindex $columns $k] kn kp
+            set joined [expr {$n >= 0 ? [list $n $kp] : [list $kn $p]}]
+            lset columns $i $joined
+            set columns [lreplace $columns $k $k]
+        }
+    }
+    return $columns
+}
+
+# Annealing over the column order from a start, a fixed seed and a count of moves.
+# Returns {columns cost}.
+proc knurl::place::search {sizing {start ""}} {
+    variable moves
+    variable seed
+    set table [fingers $sizing]
+    set inner [inner_nets $sizing]
+    set columns [expr {$start eq "" ? [initial $table] : $start}]
+    check $table $columns
+    expr {srand($seed)}
+    set current [cost $table $columns $inner]
+    set best $columns
+    set best_cost $current
+    set hot 1.0
+    set cold 0.005
+    for {set m 0} {$m < $moves} {incr m} {
+        set t [expr {$hot * pow($cold / $hot, double($m) / $moves)}]
+        set trial [move $table $columns]
+        if {$trial eq ""} continue
+        set c [cost $table $trial $inner]
+        set delta [expr {[lindex $c 0] - [lindex $current 0]}]
+        if {$delta <= 0 || rand() < exp(-$delta / $t)} {
+            set columns $trial
+            set current $c
+            if {[lindex $c 0] < [lindex $best_cost 0]} {
+                set best $trial
+                set best_cost $c
+            }
+        }
+    }
+    return [list $best $best_cost]
+}
+
+package provide knurl::place 0.1

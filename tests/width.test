@@ -1,0 +1,115 @@
+# ------------------------------------------------------------------------------
+# tests/width.test
+# Least width counts against hand counts.
+# ------------------------------------------------------------------------------
+source [file join [file dirname [info script]] common.tcl]
+package require knurl::place
+
+# Hand counts use: pad 0.27, poly space 0.21, cell side to gate edge 0.985, an
+# unhidden break 0.84 + 0.15 - 0.48 = 0.51, a missing flank 0.74 + 0.15 - 0.48 = 0.41.
+# Ends beside two short pads: 2 x 0.985 - 2 x (0.27 - 0.15) / 2 = 1.85.
+
+proc count {sizing} {
+    set result [knurl::place::least_width [knurl::dict::validate $sizing (test)]]
+    return [list [dict get $result lines] [dict get $result breaks] [dict get $result windows] \
+                 [dict get $result total_um] [dict get $result sites]]
+}
+
+proc device {type role d g s b} {
+    set bounds [expr {[string match n* $type] ? {w {0.42 0.51}} : {w {0.42 0.865}}}]
+    return [list type $type role $role w 0.42 l 0.15 nf 1 bounds $bounds d $d g $g s $s b $b]
+}
+
+# --- Inverter -----------------------------------------------------------------
+
+test width-1 {inverter: one line, 0.27 + 1.85 = 2.12 um, 5 sites} -body {
+    count [knurl::dict::load [file join $cases inv.dict.tcl]]
+} -result {1 0 0 2.120 5}
+
+# --- NAND2 --------------------------------------------------------------------
+
+# Lines A and B: 0.27 + 0.21 + 0.27 = 0.75; n chain Y-x-VGND and p loop VPWR-Y-VPWR
+# are each one chain, so no break: 0.75 + 1.85 = 2.60 um, 6 sites.
+set nand2 [dict create cell nand2 drive 1 ports {A B Y VPWR VGND VPB VNB} devices [dict create \
+    MNA [device nfet_01v8_lvt main Y A x VNB] \
+    MNB [device nfet_01v8_lvt main x B VGND VNB] \
+    MPA [device pfet_01v8 main Y A VPWR VPB] \
+    MPB [device pfet_01v8 main Y B VPWR VPB]]]
+test width-2 {NAND2: no break, 2.60 um} -body {
+    count $nand2
+} -result {2 0 0 2.600 6}
+
+# --- Odd-degree node ----------------------------------------------------------
+
+# n fingers a-b, b-c, b-d: a, b, c and d have odd degree, two chains, one break.
+# The p finger shares line A, so every line holds an n finger and the break hides
+# nowhere: 3 x 0.27 + 2 x 0.21 + 1.85 + 0.51 = 3.59 um, 8 sites.
+set branch [dict create cell branch drive 1 ports {A B C c d VPWR VGND VPB VNB} devices [dict create \
+    M1 [device nfet_01v8_lvt main b A a VNB] \
+    M2 [device nfet_01v8_lvt main c B b VNB] \
+    M3 [device nfet_01v8_lvt main d C b VNB] \
+    M4 [device nfet_01v8_lvt main VGND A c VNB] \
+    MP [device pfet_01v8 main a A VPWR VPB]]]
+test width-3 {an odd-degree node costs one break} -body {
+    count $branch
+} -result {4 1 0 4.070 9}
+test width-4 {the same break hides beside a line with no n gate} -body {
+    set hidden $branch
+    dict set hidden devices MQ [device pfet_01v8 main d PRE VPWR VPB]
+    dict set hidden ports {A B C c d PRE VPWR VGND VPB VNB}
+    count $hidden
+} -result {5 0 0 4.040 9}
+
+# --- Threshold window ---------------------------------------------------------
+
+# An hvt pfet may not share a line with an lvt nfet (lvtn.9): two lines, and the
+# hvt line lacks a flank on its inner side: 0.75 + 1.85 + 0.41 = 3.01 um, 7 sites.
+set hvt [dict create cell hvt drive 1 ports {A Y VPWR VGND VPB VNB} devices [dict create \
+    MP [device pfet_01v8_hvt detector Y A VPWR VPB] \
+    MN [device nfet_01v8_lvt detector Y A VGND VNB]]]
+test width-5 {an hvt pfet over an lvt nfet: one window} -body {
+    count $hvt
+} -result {2 0 1 3.010 7}
+test width-6 {over an svt nfet it shares the line: no window} -body {
+    set svt $hvt
+    dict set svt devices MN type nfet_01v8
+    count $svt
+} -result {1 0 0 2.120 5}
+
+# --- Long lines ---------------------------------------------------------------
+
+test width-7 {a long line is as wide as its gate: 1.0 + 0.21 + 0.27 + 2 x 0.985 - 0.06 = 3.39} -body {
+    set long $nand2
+    dict set long devices MNA l 1.0
+    dict set long devices MPA l 1.0
+    count $long
+} -result {2 0 0 3.390 8}
+
+# --- Garbled input ------------------------------------------------------------
+
+test width-8 {a garbled dict fails} -body {
+    knurl::place::least_width [knurl::dict::load [file join $cases garbled_brace.dict.tcl]]
+} -returnCodes error -match glob -result {*garbled_brace.dict.tcl*}
+test width-9 {a sizing without devices fails} -body {
+    knurl::place::least_width {cell x drive 1 ports {VPWR VGND VPB VNB}}
+} -returnCodes error -match glob -result {*(dict given to knurl::place): top level: missing key 'devices'*}
+
+# --- Drawn width --------------------------------------------------------------
+
+test width-10 {the LEF's SIZE gives the drawn width} -body {
+    knurl::place::lef_width [makeFile "MACRO x\n  SIZE 83.720 BY 2.720 ;\nEND x" one.lef]
+} -result 83.720
+test width-11 {a LEF without SIZE fails} -body {
+    knurl::place::lef_width [makeFile "MACRO x\nEND x" none.lef]
+} -returnCodes error -match glob -result {*has 0 SIZE lines, not one}
+test width-12 {a LEF with two SIZE lines fails} -body {
+    knurl::place::lef_width [makeFile "  SIZE 1 BY 2 ;\n  SIZE 3 BY 2 ;" two.lef]
+} -returnCodes error -match glob -result {*has 2 SIZE lines, not one}
+test width-13 {a garbled SIZE fails} -body {
+    knurl::place::lef_width [makeFile "  SIZE 8x.7 BY 2.72 ;" garbled.lef]
+} -returnCodes error -match glob -result {*SIZE width '8x.7' is not a positive number}
+test width-14 {a missing LEF fails} -body {
+    knurl::place::lef_width [file join $cases no_such.lef]
+} -returnCodes error -match glob -result {*no LEF*}
+
+cleanupTests

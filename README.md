@@ -26,6 +26,7 @@ The build and the tests are run with make.
 | `bin/knurl cdl CELL` | writes `cells/CELL/CELL.cdl` |
 | `bin/knurl paint CELL` | paints `cells/CELL/CELL.mag` in Magic, its LEF to `build/paint/` |
 | `bin/knurl views CELL` | writes the committed views `CELL.cdl`, `CELL.v` and `CELL.lef` |
+| `bin/knurl width CELL` | counts the least width from the dict, beside the drawn width and the 59-site bar |
 
 The behaviour bench can also be run on the CDL, at schematic level, while designing:
 
@@ -78,10 +79,11 @@ The files are arranged as follows.
 | path | contents |
 |---|---|
 | `bin/knurl` | command line, a dispatch table with one row a command |
-| `knurl/` | Tcl packages: config, dict, cdl, limits, paint (with `paint_cell.tcl`, Magic's batch script), verilog |
+| `knurl/` | Tcl packages: config, dict, cdl, limits, paint (with `paint_cell.tcl`, Magic's batch script), place (the column placer and the least-width count), verilog |
 | `config/` | `slice.tcl` (the cell template), `corners.tcl` |
 | `cells/CELL/` | a cell's sources (dict, layout script) and committed views (CDL, LEF, Verilog) |
 | `benches/` | corner-free SPICE benches that signoff runs |
 | `signoff/` | `knurl.toml`, `knurl.limits.toml` (locked copy), `pending` |
 | `doc/design_review.rst` | the design review's findings and what covers each |
+| `reports/` | short reports: `layout.md` |
 | `tests/` | tcltest suites, `all.tcl`, `paint_bounds.tcl`; `cases/` holds their inputs |
