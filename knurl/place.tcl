@@ -110,6 +110,9 @@ proc knurl::place::check {table columns} {
         if {$n < 0 && $p < 0} { error "knurl::place: an empty column" }
         foreach id [list $n $p] side {n p} {
             if {$id < 0} continue
+            if {![string is integer -strict $id] || $id >= $count} {
+                error "knurl::place: no finger '$id' (the cell has $count)"
+            }
             if {[lindex [dict get $table polarity] $id] ne $side} {
                 error "knurl::place: finger [finger_name $table $id] stands in the $side row"
             }
@@ -258,20 +261,24 @@ proc knurl::place::geometry {table columns inner} {
         if {$prev ne ""} { lappend nodes [list [lindex $prev 3] [lindex $prev 0] 1 $side] }
     }
 
-    # Pad width of each column: the wider of the pad and its lines
+    # Pad width and longest line of each column. The cell's ends count from the gate
+    # edge, so a pad wider than its line hangs into the end.
     set pads {}
+    set lines {}
     foreach column $columns {
-        set w $pad_w_um
-        foreach id $column { if {$id >= 0} { set w [expr {max($w, [lindex $lengths $id])}] } }
-        lappend pads $w
+        set line 0.0
+        foreach id $column { if {$id >= 0} { set line [expr {max($line, [lindex $lengths $id])}] } }
+        lappend pads [expr {max($pad_w_um, $line)}]
+        lappend lines $line
     }
 
     # Left to right
+    # lvtn.9 holds between an hvt p gate and any lvt gate, n or p
     set x {}
     set hvt_p {}
-    set lvt_n {}
+    set lvt {}
     for {set c 0} {$c < $count} {incr c} {
-        set xc [expr {$end_um + [lindex $pads $c] / 2.0}]
+        set xc [expr {$end_um + [lindex $lines $c] / 2.0}]
         if {$c > 0} {
             set xc [expr {max($xc, [lindex $x end] + ([lindex $pads $c-1] + [lindex $pads $c]) / 2.0 + $poly_space_um)}]
         }
@@ -281,25 +288,27 @@ proc knurl::place::geometry {table columns inner} {
             set xc [expr {max($xc, $base + $distance)}]
         }
         lassign [lindex $columns $c] n p
+        set lvt_here {}
+        foreach id [list $n $p] { if {$id >= 0 && [lindex $vts $id] eq "lvt"} { lappend lvt_here $id } }
         if {$p >= 0 && [lindex $vts $p] eq "hvt"} {
-            foreach item $lvt_n {
+            foreach item $lvt {
                 lassign $item xo lo
                 set xc [expr {max($xc, $xo + ($lo + [lindex $lengths $p]) / 2.0 + $lvtn_hvtp_um)}]
             }
         }
-        if {$n >= 0 && [lindex $vts $n] eq "lvt"} {
+        foreach id $lvt_here {
             foreach item $hvt_p {
                 lassign $item xo lo
-                set xc [expr {max($xc, $xo + ($lo + [lindex $lengths $n]) / 2.0 + $lvtn_hvtp_um)}]
+                set xc [expr {max($xc, $xo + ($lo + [lindex $lengths $id]) / 2.0 + $lvtn_hvtp_um)}]
             }
         }
         lappend x $xc
         if {$p >= 0 && [lindex $vts $p] eq "hvt"} { lappend hvt_p [list $xc [lindex $lengths $p]] }
-        if {$n >= 0 && [lindex $vts $n] eq "lvt"} { lappend lvt_n [list $xc [lindex $lengths $n]] }
+        foreach id $lvt_here { lappend lvt [list $xc [lindex $lengths $id]] }
     }
 
-    # Right end: every row's last finger and the last pad
-    set right [expr {[lindex $x end] + [lindex $pads end] / 2.0 + $end_um}]
+    # Right end: every row's last finger and the last line
+    set right [expr {[lindex $x end] + [lindex $lines end] / 2.0 + $end_um}]
     foreach side {n p} {
         set last [lindex [dict get $rows $side] end]
         if {$last eq ""} continue

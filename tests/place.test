@@ -1,0 +1,267 @@
+# ------------------------------------------------------------------------------
+# tests/place.test
+# Column placer checks at and past each limit.
+# ------------------------------------------------------------------------------
+source [file join [file dirname [info script]] common.tcl]
+package require knurl::place
+
+set nand [knurl::dict::load [file join $cases nand_stack.dict.tcl]]
+
+# One device; the body follows the polarity
+proc fet {type d g s {w 0.42} {l 0.15} {nf 1}} {
+    set b [expr {[knurl::dict::polarity $type] eq "n" ? "VNB" : "VPB"}]
+    return [list type $type role main w $w l $l nf $nf d $d g $g s $s b $b]
+}
+# A cell of devices given as name and device pairs
+proc cell {devices {ports {A B Y VPWR VGND VPB VNB}} {probes {}}} {
+    return [dict create cell test drive 1 ports $ports probes $probes devices $devices]
+}
+proc table_of {devices} {
+    knurl::place::fingers [cell $devices]
+}
+# Distances between neighbouring column centres, to the nanometre
+proc gaps {devices columns {inner {}}} {
+    set x [dict get [knurl::place::geometry [table_of $devices] $columns $inner] x]
+    set out {}
+    for {set c 1} {$c < [llength $x]} {incr c} {
+        lappend out [format %.3f [expr {[lindex $x $c] - [lindex $x $c-1]}]]
+    }
+    return $out
+}
+# Neighbours in an oriented row whose facing nets differ
+proc breaks {row} {
+    set count 0
+    for {set k 1} {$k < [llength $row]} {incr k} {
+        if {[lindex $row $k-1 3] ne [lindex $row $k 2]} { incr count }
+    }
+    return $count
+}
+
+# --- Fingers ------------------------------------------------------------------
+
+test place-fingers-1 {nf 3 gives three fingers that alternate source and drain} -body {
+    set table [table_of [list MN [fet nfet_01v8 Y A VGND 0.42 0.15 3]]]
+    list [dict get $table device] [dict get $table finger] \
+         [lmap a [dict get $table a] b [dict get $table b] { list $a $b }]
+} -result {{MN MN MN} {0 1 2} {{VGND Y} {Y VGND} {VGND Y}}}
+
+test place-pairable-1 {same gate pairs, another gate does not} -body {
+    set table [table_of [list MN [fet nfet_01v8_lvt Y A VGND] MP [fet pfet_01v8 Y A VPWR] \
+                              MQ [fet pfet_01v8 Y B VPWR]]]
+    list [knurl::place::pairable $table 0 1] [knurl::place::pairable $table 0 2]
+} -result {1 0}
+test place-pairable-2 {hvt p over lvt n does not pair (lvtn.9); over svt n it does} -body {
+    set table [table_of [list MN [fet nfet_01v8_lvt Y A VGND] MS [fet nfet_01v8 Y A VGND] \
+                              MP [fet pfet_01v8_hvt Y A VPWR]]]
+    list [knurl::place::pairable $table 0 2] [knurl::place::pairable $table 1 2]
+} -result {0 1}
+
+# --- Columns ------------------------------------------------------------------
+
+test place-initial-1 {every finger placed once; hvt p and lvt n stay apart} -body {
+    set table [knurl::place::fingers $nand]
+    set columns [knurl::place::initial $table]
+    knurl::place::check $table $columns
+    list $columns [lsort -integer [lsearch -all -inline -not [concat {*}$columns] -1]]
+} -result {{{0 2} {1 -1} {-1 3}} {0 1 2 3}}
+test place-initial-2 {p fingers first in the dict still pair below their n} -body {
+    set table [table_of [list MP [fet pfet_01v8 Y A VPWR 0.42 0.15 2] MN [fet nfet_01v8_lvt Y A VGND]]]
+    knurl::place::initial $table
+} -result {{2 0} {-1 1}}
+
+# nand_stack fingers: 0 MNA, 1 MNB, 2 MPA, 3 MPB (hvt)
+proc check_nand {columns} {
+    knurl::place::check [knurl::place::fingers $::nand] $columns
+}
+test place-check-1 {a finger placed twice fails, naming it} -body {
+    check_nand {{0 2} {1 -1} {-1 3} {0 -1}}
+} -returnCodes error -result {knurl::place: finger MNA.0 is placed twice}
+test place-check-2 {a finger missing fails, naming it} -body {
+    check_nand {{0 2} {1 -1}}
+} -returnCodes error -result {knurl::place: finger MPB.0 is not placed}
+test place-check-3 {a p finger in the n slot fails, naming it} -body {
+    check_nand {{2 -1} {0 -1} {1 -1} {-1 3}}
+} -returnCodes error -result {knurl::place: finger MPA.0 stands in the n row}
+test place-check-4 {an hvt p over an lvt n on one line fails, naming both} -body {
+    check_nand {{0 2} {1 3}}
+} -returnCodes error -result {knurl::place: MNB.0 and MPB.0 cannot share a column}
+test place-check-5 {two gate nets on one line fail} -body {
+    check_nand {{0 -1} {1 2} {-1 3}}
+} -returnCodes error -result {knurl::place: MNB.0 and MPA.0 cannot share a column}
+test place-check-6 {an empty column fails} -body {
+    check_nand {{0 2} {-1 -1} {1 -1} {-1 3}}
+} -returnCodes error -result {knurl::place: an empty column}
+test place-check-7 {a finger number past the last fails, naming it} -body {
+    check_nand {{0 2} {1 -1} {-1 3} {4 -1}}
+} -returnCodes error -result {knurl::place: no finger '4' (the cell has 4)}
+
+# --- Rows ---------------------------------------------------------------------
+
+# MA s y d x, MB s y d z: a is the source, so MA must turn to meet MB at y, and in
+# the other order MB must turn to meet MA.
+set turn_row [list MA [fet nfet_01v8 x A y] MB [fet nfet_01v8 z B y]]
+test place-orient-1 {the first finger turns when it must} -body {
+    knurl::place::orient [table_of $turn_row] {{0 0} {1 1}}
+} -result {{0 0 x y} {1 1 y z}}
+test place-orient-2 {the same row reversed} -body {
+    knurl::place::orient [table_of $turn_row] {{0 1} {1 0}}
+} -result {{0 1 z y} {1 0 y x}}
+test place-orient-3 {a middle finger turned between two fixed neighbours} -body {
+    set row [list MA [fet nfet_01v8 p A q] MB [fet nfet_01v8 q B r] MC [fet nfet_01v8 s B r]]
+    set out [knurl::place::orient [table_of $row] {{0 0} {1 1} {2 2}}]
+    list [breaks $out] [lmap item $out { lrange $item 2 3 }]
+} -result {0 {{p q} {q r} {r s}}}
+test place-orient-4 {a row that cannot avoid a break has exactly one} -body {
+    set row [list MA [fet nfet_01v8 x A y] MB [fet nfet_01v8 z B w] MC [fet nfet_01v8 v B w]]
+    breaks [knurl::place::orient [table_of $row] {{0 0} {1 1} {2 2}}]
+} -result 1
+test place-rows-1 {row fingers skip the empty side} -body {
+    list [knurl::place::row_fingers {{0 2} {1 -1} {-1 3}} n] [knurl::place::row_fingers {{0 2} {1 -1} {-1 3}} p]
+} -result {{{0 0} {1 1}} {{0 2} {2 3}}}
+
+# --- Geometry -----------------------------------------------------------------
+
+# Series node x between two l 0.15 lines: the row asks 0.15 + 0.21 = 0.36, the pads
+# 0.27 + 0.21 = 0.48.
+set series [list MA [fet nfet_01v8 Y A x] MB [fet nfet_01v8 x B VGND]]
+test place-geometry-1 {an uncontacted inner node sits at the pad pitch 0.48, not 0.36} -body {
+    set geometry [knurl::place::geometry [table_of $series] {{0 -1} {1 -1}} {x}]
+    list [gaps $series {{0 -1} {1 -1}} {x}] [lsearch -all -inline -index 0 [dict get $geometry contacts] x]
+} -result {0.480 {}}
+test place-geometry-2 {the same node contacted: 0.15 + 0.28 = 0.43, still the pad pitch} -body {
+    gaps $series {{0 -1} {1 -1}}
+} -result 0.480
+test place-geometry-3 {a break puts two gates 0.84 + 0.15 = 0.99 apart} -body {
+    gaps [list MA [fet nfet_01v8 Y A VGND] MB [fet nfet_01v8 Q B R]] {{0 -1} {1 -1}}
+} -result 0.990
+test place-geometry-4 {svt next to lvt on one diffusion: max(0.48, 0.415 + 0.15) = 0.565, both orders} -body {
+    set devices [list MS [fet nfet_01v8 Y A VGND] ML [fet nfet_01v8_lvt Y B VGND]]
+    list [gaps $devices {{0 -1} {1 -1}}] [gaps $devices {{1 -1} {0 -1}}]
+} -result {0.565 0.565}
+test place-geometry-5 {hvt p and lvt n in neighbouring columns: 0.74 + 0.15 = 0.89, both orders} -body {
+    set devices [list MN [fet nfet_01v8_lvt Y A VGND] MP [fet pfet_01v8_hvt Y B VPWR]]
+    list [gaps $devices {{-1 1} {0 -1}}] [gaps $devices {{0 -1} {-1 1}}]
+} -result {0.890 0.890}
+test place-geometry-6 {lvt p (l 0.35) beside hvt p on one diffusion: lvtn.9 gives 0.74 + 0.25 = 0.99, both orders} -body {
+    set devices [list MK [fet pfet_01v8_lvt Y A VPWR 0.42 0.35] MH [fet pfet_01v8_hvt Y B VPWR]]
+    list [gaps $devices {{-1 0} {-1 1}}] [gaps $devices {{-1 1} {-1 0}}]
+} -result {0.990 0.990}
+test place-geometry-7 {hvt p beside svt n: the pad pitch} -body {
+    gaps [list MN [fet nfet_01v8 Y A VGND] MP [fet pfet_01v8_hvt Y B VPWR]] {{-1 1} {0 -1}}
+} -result 0.480
+# Widths 0.42 and 0.50 over shared Y. At l 0.15 the pad pitch 0.48 hides the step;
+# at l 0.5 the row asks 0.5 + 0.325 = 0.825 against 0.5 + 0.28 for equal widths.
+test place-geometry-8 {different widths over a shared node: at least 0.325 + 0.15} -body {
+    set gap [gaps [list MA [fet nfet_01v8 Y A VGND 0.42] MB [fet nfet_01v8 Y B VGND 0.50]] {{0 -1} {1 -1}}]
+    expr {$gap >= 0.475}
+} -result 1
+test place-geometry-9 {different widths at l 0.5: 0.825, both orders; equal widths 0.78} -body {
+    set devices [list MA [fet nfet_01v8 Y A VGND 0.42 0.5] MB [fet nfet_01v8 Y B VGND 0.50 0.5] \
+                      MC [fet nfet_01v8 Y C VGND 0.42 0.5]]
+    list [gaps $devices {{0 -1} {1 -1}}] [gaps $devices {{1 -1} {0 -1}}] [gaps $devices {{0 -1} {2 -1}}]
+} -result {0.825 0.825 0.780}
+
+# The cell side to the first gate edge is 0.985 um; a 0.27 pad on a 0.15 line hangs
+# 0.06 past the gate edge into that end.
+test place-geometry-10 {the first gate centre is 0.985 + l/2: 1.06 at l 0.15, 1.235 at l 0.5} -body {
+    lmap l {0.15 0.5} {
+        set x [dict get [knurl::place::geometry [table_of [list MN [fet nfet_01v8 Y A VGND 0.42 $l]]] {{0 -1}} {}] x]
+        format %.3f [lindex $x 0]
+    }
+} -result {1.060 1.235}
+test place-geometry-11 {the width is whole sites: l 0.33 fills 5 sites exactly, l 0.34 takes 6} -body {
+    lmap l {0.33 0.34} {
+        dict get [knurl::place::geometry [table_of [list MN [fet nfet_01v8 Y A VGND 0.42 $l]]] {{0 -1}} {}] width
+    }
+} -result {2.30 2.76}
+test place-geometry-12 {five l 0.15 lines on one diffusion: 4 x 0.48 + 0.15 + 2 x 0.985 = 4.04, 9 sites} -body {
+    set devices {}
+    foreach k {1 2 3 4 5} { lappend devices M$k [fet nfet_01v8 n$k A n[expr {$k - 1}]] }
+    dict get [knurl::place::geometry [table_of $devices] {{0 -1} {1 -1} {2 -1} {3 -1} {4 -1}} {}] width
+} -result 4.14
+test place-geometry-13 {the inverter fits 0.27 + 1.85 = 2.12 into 5 sites} -body {
+    set inv [knurl::dict::load [file join $cases inv.dict.tcl]]
+    set table [knurl::place::fingers $inv]
+    dict get [knurl::place::geometry $table [knurl::place::initial $table] {}] width
+} -result 2.30
+
+# --- Spans --------------------------------------------------------------------
+
+test place-spans-1 {a long and a short span: two nets across, both orders} -body {
+    list [knurl::place::spans {a {0.0 10.0} b {1.0 2.0}}] [knurl::place::spans {b {2.0 1.0} a {10.0 0.0}}]
+} -result {{11.0 2} {11.0 2}}
+test place-spans-2 {three spans, at most two at once, both orders; one terminal adds nothing} -body {
+    list [knurl::place::spans {a {0.0 1.0} b {0.5 2.0} c {1.5 3.0} d {9.0}}] \
+         [knurl::place::spans {d {9.0} c {3.0 1.5} b {2.0 0.5} a {1.0 0.0}}]
+} -result {{4.0 2} {4.0 2}}
+test place-terminals-1 {one gate terminal per column and net; rails left out} -body {
+    set table [knurl::place::fingers $nand]
+    set columns {{0 2} {1 -1} {-1 3}}
+    set geometry [knurl::place::geometry $table $columns {x}]
+    set terminals [knurl::place::terminals $table $columns $geometry]
+    list [lsort [dict keys $terminals]] [llength [dict get $terminals A]]
+} -result {{A B Y} 1}
+
+# --- Search -------------------------------------------------------------------
+
+set knurl::place::moves 300
+test place-search-1 {the same seed gives the same result twice} -body {
+    expr {[knurl::place::search $nand] eq [knurl::place::search $nand]}
+} -result 1
+test place-search-2 {no moves returns the initial columns and their cost} -body {
+    set knurl::place::moves 0
+    set table [knurl::place::fingers $nand]
+    set columns [knurl::place::initial $table]
+    set result [knurl::place::search $nand]
+    list [expr {[lindex $result 0] eq $columns}] \
+         [expr {[lindex $result 1] eq [knurl::place::cost $table $columns [knurl::place::inner_nets $nand]]}]
+} -cleanup {
+    set knurl::place::moves 300
+} -result {1 1}
+test place-search-3 {the best cost never exceeds the initial; the best columns pass check} -body {
+    set table [knurl::place::fingers $nand]
+    set initial [lindex [knurl::place::cost $table [knurl::place::initial $table] {x}] 0]
+    lassign [knurl::place::search $nand] columns cost
+    knurl::place::check $table $columns
+    expr {[lindex $cost 0] <= $initial}
+} -result 1
+test place-search-4 {an illegal start fails} -body {
+    knurl::place::search $nand {{0 2} {1 3}}
+} -returnCodes error -result {knurl::place: MNB.0 and MPB.0 cannot share a column}
+
+# --- Inner nets ---------------------------------------------------------------
+
+test place-inner-1 {a series node of two single-finger devices is inner} -body {
+    knurl::place::inner_nets $nand
+} -result x
+test place-inner-2 {a port, a probe or a node of a multi-finger device is not} -body {
+    set port $nand
+    dict lappend port ports x
+    set probe $nand
+    dict set probe probes x
+    set fingered $nand
+    dict set fingered devices MNA nf 2
+    lmap sizing [list $port $probe $fingered] { knurl::place::inner_nets $sizing }
+} -result {{} {} {}}
+test place-inner-3 {a node that meets a gate is not inner} -body {
+    knurl::place::inner_nets [cell [list MA [fet nfet_01v8 Y A x] MB [fet nfet_01v8 Y x VGND]]]
+} -result {}
+
+# --- Missing and garbled input ------------------------------------------------
+
+test place-input-1 {fingers on a sizing dict without devices fails} -body {
+    knurl::place::fingers {cell test drive 1 ports {A Y VPWR VGND VPB VNB}}
+} -returnCodes error -match glob -result {*devices*}
+test place-input-2 {a device without nf fails} -body {
+    set device [fet nfet_01v8 Y A VGND]
+    dict unset device nf
+    knurl::place::fingers [cell [list MN $device]]
+} -returnCodes error -match glob -result {*nf*}
+test place-input-3 {a missing dict file fails before the search} -body {
+    knurl::place::search [knurl::dict::load [file join $cases place_absent.dict.tcl]]
+} -returnCodes error -match glob -result {*place_absent.dict.tcl: no such sizing dict file}
+test place-input-4 {a garbled column fails} -body {
+    check_nand {{0 2} {1 -1} {-1 x}}
+} -returnCodes error -result {knurl::place: no finger 'x' (the cell has 4)}
+
+cleanupTests
