@@ -49,7 +49,7 @@ namespace eval knurl::paint {
     variable seg_min_um      0.46   ;# least segment length, for met1.6 / met2.6 area
     variable mcon_pitch_min_um 0.36 ;# two mcon of one row: 0.17 + 0.19 (ct.2)
     variable long_net_um     4.0    ;# a net longer than this tries met2 first
-    variable route_steps_max 200000 ;# the row search's bound, a count of tried rows
+    variable route_steps_max 3000000 ;# the row search's bound, a count of tried rows
     variable stack_gap_same  2      ;# columns between stacks of one device type
     variable stack_gap_vt    3      ;# columns between stacks of different threshold implants
 }

@@ -201,21 +201,22 @@ dict set devices q_n {
 }
 
 # Delayed shadow clock
-# The shadow latch closes on ckd, later than its own setup after CLK falls.
-# cd1's long-L pfet sets the slow capture; ckd's nfet is short so that the hold
-# after CLK falls stays short.
+# The shadow latch closes on ckd, later than its own setup after CLK falls. cd1's
+# pfet sets the slow capture, since the three-pfet stack must pull sh up before cd1
+# closes it. L is 0.3 because the delay of a longer, weaker pfet followed the wiring:
+# with L 0.8 and the first layout's 10 fF on cd1, ckd fell 1.9 ns after CLK at tt.
 dict set devices cd1_p {
-    type pfet_01v8  role shadow  w 0.42  l 0.8  nf 1
+    type pfet_01v8  role shadow  w 0.64  l 0.3  nf 1
     bounds {w {0.42 0.865}}  group dly
     d cd1  g ckp  s VPWR  b VPB
 }
 dict set devices cd1_n {
-    type nfet_01v8  role shadow  w 0.42  l 0.8  nf 1
+    type nfet_01v8  role shadow  w 0.42  l 0.15  nf 1
     bounds {w {0.42 0.51}}  group dly
     d cd1  g ckp  s VGND  b VNB
 }
 dict set devices ckd_p {
-    type pfet_01v8  role shadow  w 0.42  l 0.8  nf 1
+    type pfet_01v8  role shadow  w 0.42  l 0.15  nf 1
     bounds {w {0.42 0.865}}  group dly
     d ckd  g cd1  s VPWR  b VPB
 }
@@ -300,8 +301,8 @@ dict set devices shf_n {
 }
 
 # XOR comparator
-# Evaluates en while CLK is low and cd1 high. Minimum-size fast devices, so
-# that a real error beats the keeper at once.
+# Evaluates en while CLK is low and cd1 high. The widest n fingers, so that a real
+# error beats the keeper at once and ERROR reaches 90% within the negative phase at ss.
 dict set devices sbb_p {
     type pfet_01v8  role detector  w 0.64  l 0.15  nf 1
     bounds {w {0.42 0.865}}  group comp
@@ -313,32 +314,32 @@ dict set devices sbb_n {
     d sbb  g sb  s VGND  b VNB
 }
 dict set devices cmp_ck_n {
-    type nfet_01v8_lvt  role detector  w 0.42  l 0.15  nf 1
+    type nfet_01v8_lvt  role detector  w 0.51  l 0.15  nf 1
     bounds {w {0.42 0.51}}  group comp
     d en  g ckn  s c1  b VNB
 }
 dict set devices cmp_cd_n {
-    type nfet_01v8_lvt  role detector  w 0.42  l 0.15  nf 1
+    type nfet_01v8_lvt  role detector  w 0.51  l 0.15  nf 1
     bounds {w {0.42 0.51}}  group comp
     d c1  g cd1  s c2  b VNB
 }
 dict set devices cmp_sbb_n {
-    type nfet_01v8_lvt  role detector  w 0.42  l 0.15  nf 1
+    type nfet_01v8_lvt  role detector  w 0.51  l 0.15  nf 1
     bounds {w {0.42 0.51}}  group comp
     d c2  g sbb  s c3  b VNB
 }
 dict set devices cmp_shb_n {
-    type nfet_01v8_lvt  role detector  w 0.42  l 0.15  nf 1
+    type nfet_01v8_lvt  role detector  w 0.51  l 0.15  nf 1
     bounds {w {0.42 0.51}}  group comp
     d c3  g shb  s VGND  b VNB
 }
 dict set devices cmp_sb_n {
-    type nfet_01v8_lvt  role detector  w 0.42  l 0.15  nf 1
+    type nfet_01v8_lvt  role detector  w 0.51  l 0.15  nf 1
     bounds {w {0.42 0.51}}  group comp
     d c2  g sb  s c4  b VNB
 }
 dict set devices cmp_sh_n {
-    type nfet_01v8_lvt  role detector  w 0.42  l 0.15  nf 1
+    type nfet_01v8_lvt  role detector  w 0.51  l 0.15  nf 1
     bounds {w {0.42 0.51}}  group comp
     d c4  g sh  s VGND  b VNB
 }
@@ -418,7 +419,7 @@ dict set devices pre_p {
     d en  g PRE_N  s VPWR  b VPB
 }
 dict set devices err_p {
-    type pfet_01v8_hvt  role detector  w 0.42  l 0.15  nf 1
+    type pfet_01v8_hvt  role detector  w 0.64  l 0.15  nf 1
     bounds {w {0.42 0.865}}  group errdrv
     d ERROR  g en  s VPWR  b VPB
 }
