@@ -28,10 +28,12 @@ namespace eval knurl::slice {
     variable nsdm_um        {-0.19 1.015}
     variable psdm_um        {1.355 2.91}
 
-    # The kit cells' hvtp band (y 1.25 to 2.72 um, to their side edges) meets our side
-    # edges at every abutment: our pfet_01v8 and lvtn shapes keep the hvtp and lvtn
-    # rules' distances from a side edge.
-    variable edge_keepout_um 0.70
+    # Side edges. Diffusion ends 0.135 um inside a side edge (difftap.3 against
+    # every kit neighbour tried and against a copy of the cell, in Magic's full
+    # rules). The kit cells' hvtp band reaches their side edges, so a pfet_01v8_hvt
+    # gate centre keeps 0.635 um from a side edge (hvtp.2 in the kit's KLayout deck).
+    variable edge_keepout_um   0.135
+    variable hvt_gate_edge_um  0.635
 
     # Diffusion rows (the widest finger that fits the row follows from these). Each row
     # keeps its threshold implant 0.19 um (half of lvtn.2 / hvtp.2, 0.38 um) from the

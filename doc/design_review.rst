@@ -205,8 +205,8 @@ LU.2 and LU.3 as a tapless row cell. Its findings are listed below.
      - The painter counts the least width before placing; over the bar the slice file is
        relieved (a second gate-contact height), never the bar.
      - ``bin/knurl width`` (``knurl::place::least_width``, ``tests/width.test`` against
-       hand counts) gives 29.28 um (64 sites) for the unchanged dict. The relief the fix
-       names does not fit the template (finding 17).
+       hand counts) gives 27.09 um (59 sites) after the template's side keep-out was
+       measured (finding 17). The relief the fix names does not fit the template.
      - open, ``plan:painter:width_bar``
 
 Found after the second round, by the count of finding 16:
@@ -222,17 +222,21 @@ Found after the second round, by the count of finding 16:
      - Covered by
      - State
    * - 17
-     - The second gate-contact height does not fit, and the bar stays below the least
-       width. Two poly contacts one above the other need 1.075 um of height between the
-       rows (licon.14, licon.8, poly.2, licon.9 with psdm.5a), and the gap at the widest
-       fingers is 0.60 um. Without it the unchanged dict counts 29.28 um: 46 gate lines
-       with their pads take 25.39 um, and the n row's 18 odd-degree nets force four
-       breaks that no empty column holds.
+     - The second gate-contact height does not fit. Two poly contacts one above the
+       other need 1.075 um of height between the rows (licon.14, licon.8, poly.2, licon.9
+       with psdm.5a), and the gap at the widest fingers is 0.60 um. With one height the
+       count of the first dict was 29.28 um (64 sites): 46 gate lines with their pads
+       took 25.39 um, the 0.70 um side keep-out 1.85 um, and the n row's 18 odd-degree
+       nets force four breaks that no empty column holds.
      - high
-     - None in the template alone. The bar needs fewer gate lines or shorter long ones
-       in the dict (the third fingers of the skewed inverters and the L 2.0 detector clock
-       device take 2.7 um), a change of circuit that the specification's owner decides.
-     - ``bin/knurl width knurl_rdff_1``; ``reports/layout.md``.
+     - The template is relieved elsewhere. Magic's full rules, swept against inv_1,
+       nand2_1, dfxtp_1, fill_1, the kit's tap and a copy of the cell, need diffusion
+       only 0.135 um inside a side edge (difftap.3), and an hvt pfet gate 0.635 um (hvtp.2
+       in the kit's KLayout deck), so ``config/slice.tcl`` keeps 0.135 um. The shadow
+       clock's shorter L (``cells/knurl_rdff_1``) took 1.06 um more. The count is now
+       27.09 um, 0.05 um under the bar, with nothing left for routing.
+     - ``bin/knurl width knurl_rdff_1``; ``reports/layout.md``; the first layout, painted
+       with the 0.135 um keep-out, passes signoff's drc (LU aside), lvs and abutment.
      - open, ``plan:painter:width_bar``
 
 4. The project's second review

@@ -21,9 +21,9 @@ namespace eval knurl::place {
     variable gap_vt_um       0.36   ;# lvtn.3a, hvtp.4
     variable gap_vt_diff_um  0.415  ;# lvtn.3b, within one diffusion
     variable gap_step_um     0.325  ;# a wider diffusion 0.25 past its gate (poly.7), 0.075 short of the next (poly.4)
-    variable lvtn_hvtp_um    0.74   ;# lvtn.9
+    variable lvtn_hvtp_um    0.74   ;# lvtn.9, measured round the corner
     variable contact_um      0.14   ;# gate edge to node contact centre, 0.055 + 0.085
-    variable end_um          0.985  ;# cell side to the first gate edge
+    variable diff_end_um     0.145  ;# node contact centre to the diffusion's end, 0.085 + 0.06
 
     # Search
     variable moves           40000
@@ -68,6 +68,22 @@ proc knurl::place::vt {type} {
         pfet_01v8_hvt                 { return hvt }
         default                       { return svt }
     }
+}
+
+# Cell side to the first gate edge: the diffusion's keep-out, a node contact and
+# the diffusion past it
+proc knurl::place::end_um {} {
+    variable contact_um
+    variable diff_end_um
+    return [expr {$knurl::slice::edge_keepout_um + $diff_end_um + $contact_um}]
+}
+
+# Least x between an lvt gate and an hvt pfet gate, edge to edge: lvtn.9 is measured
+# round the corner, and the rows stand 0.6 um apart at their widest fingers
+proc knurl::place::lvtn_hvtp_x_um {} {
+    variable lvtn_hvtp_um
+    set gap [expr {[lindex $knurl::slice::pdiff_um 0] - [lindex $knurl::slice::ndiff_um 1]}]
+    return [expr {$gap >= $lvtn_hvtp_um ? 0.0 : sqrt($lvtn_hvtp_um ** 2 - $gap ** 2)}]
 }
 
 # May n finger i and p finger j share a column?
@@ -212,12 +228,13 @@ proc knurl::place::geometry {table columns inner} {
     variable gap_break_um
     variable gap_vt_um
     variable gap_vt_diff_um
-    variable lvtn_hvtp_um
     variable contact_um
-    variable end_um
     variable gap_step_um
     set lengths [dict get $table l]
     set widths [dict get $table w]
+    set end_um [end_um]
+    set lvtn_hvtp_um [lvtn_hvtp_x_um]
+    set lvtn_hvtp_full_um $knurl::place::lvtn_hvtp_um
     set vts [dict get $table vt]
     set count [llength $columns]
 
@@ -232,7 +249,9 @@ proc knurl::place::geometry {table columns inner} {
             lassign $item column id left right
             set l [lindex $lengths $id]
             if {$prev eq ""} {
-                lset need $column [concat [lindex $need $column] [list [list -1 [expr {$end_um + $l / 2.0}]]]]
+                set first [expr {$end_um + $l / 2.0}]
+                if {[lindex $vts $id] eq "hvt"} { set first [expr {max($first, $knurl::slice::hvt_gate_edge_um)}] }
+                lset need $column [concat [lindex $need $column] [list [list -1 $first]]]
                 lappend nodes [list $left $column -1 $side]
             } else {
                 lassign $prev pcol pid pleft pright
@@ -290,21 +309,25 @@ proc knurl::place::geometry {table columns inner} {
         lassign [lindex $columns $c] n p
         set lvt_here {}
         foreach id [list $n $p] { if {$id >= 0 && [lindex $vts $id] eq "lvt"} { lappend lvt_here $id } }
+        # lvtn.9: the full spacing within the p row, less across the rows' gap
         if {$p >= 0 && [lindex $vts $p] eq "hvt"} {
             foreach item $lvt {
-                lassign $item xo lo
-                set xc [expr {max($xc, $xo + ($lo + [lindex $lengths $p]) / 2.0 + $lvtn_hvtp_um)}]
+                lassign $item xo lo side
+                set space [expr {$side eq "p" ? $lvtn_hvtp_full_um : $lvtn_hvtp_um}]
+                set xc [expr {max($xc, $xo + ($lo + [lindex $lengths $p]) / 2.0 + $space)}]
             }
         }
         foreach id $lvt_here {
+            set side [lindex [dict get $table polarity] $id]
+            set space [expr {$side eq "p" ? $lvtn_hvtp_full_um : $lvtn_hvtp_um}]
             foreach item $hvt_p {
                 lassign $item xo lo
-                set xc [expr {max($xc, $xo + ($lo + [lindex $lengths $id]) / 2.0 + $lvtn_hvtp_um)}]
+                set xc [expr {max($xc, $xo + ($lo + [lindex $lengths $id]) / 2.0 + $space)}]
             }
         }
         lappend x $xc
         if {$p >= 0 && [lindex $vts $p] eq "hvt"} { lappend hvt_p [list $xc [lindex $lengths $p]] }
-        foreach id $lvt_here { lappend lvt [list $xc [lindex $lengths $id]] }
+        foreach id $lvt_here { lappend lvt [list $xc [lindex $lengths $id] [lindex [dict get $table polarity] $id]] }
     }
 
     # Right end: every row's last finger and the last line
@@ -314,6 +337,9 @@ proc knurl::place::geometry {table columns inner} {
         if {$last eq ""} continue
         lassign $last column id
         set right [expr {max($right, [lindex $x $column] + [lindex $lengths $id] / 2.0 + $end_um)}]
+        if {[lindex $vts $id] eq "hvt"} {
+            set right [expr {max($right, [lindex $x $column] + $knurl::slice::hvt_gate_edge_um)}]
+        }
     }
     set site $knurl::slice::site_w_um
     set width [expr {ceil($right / $site - 1e-9) * $site}]
@@ -343,9 +369,9 @@ proc knurl::place::least_width {sizing} {
     variable pad_w_um
     variable poly_space_um
     variable gap_break_um
-    variable lvtn_hvtp_um
-    variable end_um
     knurl::dict::validate $sizing "(dict given to knurl::place)"
+    set end_um [end_um]
+    set lvtn_hvtp_um [lvtn_hvtp_x_um]
     set table [fingers $sizing]
     set l_min $knurl::slice::l_min_um
     set pitch [expr {$pad_w_um + $poly_space_um}]

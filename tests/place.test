@@ -138,10 +138,10 @@ test place-geometry-4 {svt next to lvt on one diffusion: max(0.48, 0.415 + 0.15)
     set devices [list MS [fet nfet_01v8 Y A VGND] ML [fet nfet_01v8_lvt Y B VGND]]
     list [gaps $devices {{0 -1} {1 -1}}] [gaps $devices {{1 -1} {0 -1}}]
 } -result {0.565 0.565}
-test place-geometry-5 {hvt p and lvt n in neighbouring columns: 0.74 + 0.15 = 0.89, both orders} -body {
+test place-geometry-5 {hvt p and lvt n in neighbouring columns: sqrt(0.74^2 - 0.6^2) + 0.15 = 0.583, both orders} -body {
     set devices [list MN [fet nfet_01v8_lvt Y A VGND] MP [fet pfet_01v8_hvt Y B VPWR]]
     list [gaps $devices {{-1 1} {0 -1}}] [gaps $devices {{0 -1} {-1 1}}]
-} -result {0.890 0.890}
+} -result {0.583 0.583}
 test place-geometry-6 {lvt p (l 0.35) beside hvt p on one diffusion: lvtn.9 gives 0.74 + 0.25 = 0.99, both orders} -body {
     set devices [list MK [fet pfet_01v8_lvt Y A VPWR 0.42 0.35] MH [fet pfet_01v8_hvt Y B VPWR]]
     list [gaps $devices {{-1 0} {-1 1}}] [gaps $devices {{-1 1} {-1 0}}]
@@ -161,29 +161,29 @@ test place-geometry-9 {different widths at l 0.5: 0.825, both orders; equal widt
     list [gaps $devices {{0 -1} {1 -1}}] [gaps $devices {{1 -1} {0 -1}}] [gaps $devices {{0 -1} {2 -1}}]
 } -result {0.825 0.825 0.780}
 
-# The cell side to the first gate edge is 0.985 um; a 0.27 pad on a 0.15 line hangs
-# 0.06 past the gate edge into that end.
-test place-geometry-10 {the first gate centre is 0.985 + l/2: 1.06 at l 0.15, 1.235 at l 0.5} -body {
+# The cell side to the first gate edge is 0.135 + 0.145 + 0.14 = 0.42 um; a 0.27 pad
+# on a 0.15 line hangs 0.06 past the gate edge into that end.
+test place-geometry-10 {the first gate centre is 0.42 + l/2: 0.495 at l 0.15, 0.67 at l 0.5} -body {
     lmap l {0.15 0.5} {
         set x [dict get [knurl::place::geometry [table_of [list MN [fet nfet_01v8 Y A VGND 0.42 $l]]] {{0 -1}} {}] x]
         format %.3f [lindex $x 0]
     }
-} -result {1.060 1.235}
-test place-geometry-11 {the width is whole sites: l 0.33 fills 5 sites exactly, l 0.34 takes 6} -body {
-    lmap l {0.33 0.34} {
+} -result {0.495 0.670}
+test place-geometry-11 {the width is whole sites: 0.84 + l, l 0.54 fills 3 sites exactly, l 0.55 takes 4} -body {
+    lmap l {0.54 0.55} {
         dict get [knurl::place::geometry [table_of [list MN [fet nfet_01v8 Y A VGND 0.42 $l]]] {{0 -1}} {}] width
     }
-} -result {2.30 2.76}
-test place-geometry-12 {five l 0.15 lines on one diffusion: 4 x 0.48 + 0.15 + 2 x 0.985 = 4.04, 9 sites} -body {
+} -result {1.38 1.84}
+test place-geometry-12 {five l 0.15 lines on one diffusion: 4 x 0.48 + 0.15 + 2 x 0.42 = 2.91, 7 sites} -body {
     set devices {}
     foreach k {1 2 3 4 5} { lappend devices M$k [fet nfet_01v8 n$k A n[expr {$k - 1}]] }
     dict get [knurl::place::geometry [table_of $devices] {{0 -1} {1 -1} {2 -1} {3 -1} {4 -1}} {}] width
-} -result 4.14
-test place-geometry-13 {the inverter fits 0.27 + 1.85 = 2.12 into 5 sites} -body {
+} -result 3.22
+test place-geometry-13 {the inverter fits 0.15 + 2 x 0.42 = 0.99 into 3 sites} -body {
     set inv [knurl::dict::load [file join $cases inv.dict.tcl]]
     set table [knurl::place::fingers $inv]
     dict get [knurl::place::geometry $table [knurl::place::initial $table] {}] width
-} -result 2.30
+} -result 1.38
 
 # --- Spans --------------------------------------------------------------------
 

@@ -5,9 +5,9 @@
 source [file join [file dirname [info script]] common.tcl]
 package require knurl::place
 
-# Hand counts use: pad 0.27, poly space 0.21, cell side to gate edge 0.985, an
-# unhidden break 0.84 + 0.15 - 0.48 = 0.51, a missing flank 0.74 + 0.15 - 0.48 = 0.41.
-# Ends beside two short pads: 2 x 0.985 - 2 x (0.27 - 0.15) / 2 = 1.85.
+# Hand counts use: pad 0.27, poly space 0.21, cell side to gate edge 0.42, an
+# unhidden break 0.84 + 0.15 - 0.48 = 0.51, a missing flank sqrt(0.74^2 - 0.6^2) +
+# 0.15 - 0.48 = 0.103. Ends beside two short pads: 2 x 0.42 - 2 x (0.27 - 0.15) / 2 = 0.72.
 
 proc count {sizing} {
     set result [knurl::place::least_width [knurl::dict::validate $sizing (test)]]
@@ -22,28 +22,28 @@ proc device {type role d g s b} {
 
 # --- Inverter -----------------------------------------------------------------
 
-test width-1 {inverter: one line, 0.27 + 1.85 = 2.12 um, 5 sites} -body {
+test width-1 {inverter: one line, 0.27 + 0.72 = 0.99 um, 3 sites} -body {
     count [knurl::dict::load [file join $cases inv.dict.tcl]]
-} -result {1 0 0 2.120 5}
+} -result {1 0 0 0.990 3}
 
 # --- NAND2 --------------------------------------------------------------------
 
 # Lines A and B: 0.27 + 0.21 + 0.27 = 0.75; n chain Y-x-VGND and p loop VPWR-Y-VPWR
-# are each one chain, so no break: 0.75 + 1.85 = 2.60 um, 6 sites.
+# are each one chain, so no break: 0.75 + 0.72 = 1.47 um, 4 sites.
 set nand2 [dict create cell nand2 drive 1 ports {A B Y VPWR VGND VPB VNB} devices [dict create \
     MNA [device nfet_01v8_lvt main Y A x VNB] \
     MNB [device nfet_01v8_lvt main x B VGND VNB] \
     MPA [device pfet_01v8 main Y A VPWR VPB] \
     MPB [device pfet_01v8 main Y B VPWR VPB]]]
-test width-2 {NAND2: no break, 2.60 um} -body {
+test width-2 {NAND2: no break, 1.47 um} -body {
     count $nand2
-} -result {2 0 0 2.600 6}
+} -result {2 0 0 1.470 4}
 
 # --- Odd-degree node ----------------------------------------------------------
 
 # n fingers a-b, b-c, b-d: a, b, c and d have odd degree, two chains, one break.
 # The p finger shares line A, so every line holds an n finger and the break hides
-# nowhere: 3 x 0.27 + 2 x 0.21 + 1.85 + 0.51 = 3.59 um, 8 sites.
+# nowhere: 4 x 0.27 + 3 x 0.21 + 0.72 + 0.51 = 2.94 um, 7 sites.
 set branch [dict create cell branch drive 1 ports {A B C c d VPWR VGND VPB VNB} devices [dict create \
     M1 [device nfet_01v8_lvt main b A a VNB] \
     M2 [device nfet_01v8_lvt main c B b VNB] \
@@ -52,38 +52,38 @@ set branch [dict create cell branch drive 1 ports {A B C c d VPWR VGND VPB VNB} 
     MP [device pfet_01v8 main a A VPWR VPB]]]
 test width-3 {an odd-degree node costs one break} -body {
     count $branch
-} -result {4 1 0 4.070 9}
+} -result {4 1 0 2.940 7}
 test width-4 {the same break hides beside a line with no n gate} -body {
     set hidden $branch
     dict set hidden devices MQ [device pfet_01v8 main d PRE VPWR VPB]
     dict set hidden ports {A B C c d PRE VPWR VGND VPB VNB}
     count $hidden
-} -result {5 0 0 4.040 9}
+} -result {5 0 0 2.910 7}
 
 # --- Threshold window ---------------------------------------------------------
 
 # An hvt pfet may not share a line with an lvt nfet (lvtn.9): two lines, and the
-# hvt line lacks a flank on its inner side: 0.75 + 1.85 + 0.41 = 3.01 um, 7 sites.
+# hvt line lacks a flank on its inner side: 0.75 + 0.72 + 0.103 = 1.573 um, 4 sites.
 set hvt [dict create cell hvt drive 1 ports {A Y VPWR VGND VPB VNB} devices [dict create \
     MP [device pfet_01v8_hvt detector Y A VPWR VPB] \
     MN [device nfet_01v8_lvt detector Y A VGND VNB]]]
 test width-5 {an hvt pfet over an lvt nfet: one window} -body {
     count $hvt
-} -result {2 0 1 3.010 7}
+} -result {2 0 1 1.573 4}
 test width-6 {over an svt nfet it shares the line: no window} -body {
     set svt $hvt
     dict set svt devices MN type nfet_01v8
     count $svt
-} -result {1 0 0 2.120 5}
+} -result {1 0 0 0.990 3}
 
 # --- Long lines ---------------------------------------------------------------
 
-test width-7 {a long line is as wide as its gate: 1.0 + 0.21 + 0.27 + 2 x 0.985 - 0.06 = 3.39} -body {
+test width-7 {a long line is as wide as its gate: 1.0 + 0.21 + 0.27 + 2 x 0.42 - 0.06 = 2.26} -body {
     set long $nand2
     dict set long devices MNA l 1.0
     dict set long devices MPA l 1.0
     count $long
-} -result {2 0 0 3.390 8}
+} -result {2 0 0 2.260 5}
 
 # --- Garbled input ------------------------------------------------------------
 
