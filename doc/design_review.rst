@@ -93,9 +93,10 @@ code was written. Its findings are listed below.
      - high
      - Benches are corner-free bodies fed from ``{vdd}`` that print the locked names as
        fractions of VDD.
-     - ``signoff run signoff/knurl.toml``: ``benches/rdff1_behaviour.sp`` prints
-       ``err_late_frac``, ``err_ontime_frac`` and ``restore_ok`` at tt and ss. The
-       margins and keeper benches are not written.
+     - ``signoff run signoff/knurl.toml``: ``benches/rdff1_behaviour.sp`` and its post
+       script print ``err_late_frac``, ``err_ontime_frac`` and ``restore_ok`` at tt and
+       ss (``tests/behaviour.test`` holds the reductions). The margins and keeper benches
+       are not written.
      - closed for the behaviour rows; the other benches are open under their
        ``knurl:spec`` rows
    * - 6
@@ -270,7 +271,8 @@ simulated. Its cases are listed below.
      - high
      - knurl_rgen8 evaluates and opens its output latch only after every shadow latch's
        delayed close, at every corner; flops and generator benched together.
-     - The behaviour bench holds RESTORE high until 1.25 ns after the recovery cycle's
+     - The behaviour bench raises RESTORE only after ERROR's 90% crossing and the
+       generator's stated delay, and lowers it 1.25 ns after the recovery cycle's
        falling edge. knurl_rgen8 is not built.
      - open, ``plan:review2:restore_race``
    * - R3
@@ -279,8 +281,8 @@ simulated. Its cases are listed below.
      - medium
      - Behaviours and each shadow arrival run with D rising and falling, the worse
        printed.
-     - ``benches/rdff1_behaviour.sp`` runs one late arrival of each direction and prints
-       the worse. The eight arrivals of each direction are not built.
+     - ``benches/rdff1_behaviour.sp`` runs eight late arrivals in each direction and
+       prints the worst. The capture bench is not written.
      - open, ``plan:review2:both_d_edges``
    * - R4
      - No fast-corner Liberty, though the short-path budget is worst at ff.

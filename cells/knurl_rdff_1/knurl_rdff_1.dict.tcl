@@ -15,7 +15,7 @@ set sizing {
         sharing the error node en, a precharge pfet (PRE_N low) and a weak half-latch
         keeper; ERROR = inv(en). A hand sizing, the starting point for tuning.}
     ports  {D CLK RESTORE PRE_N Q ERROR VPWR VGND VPB VNB}
-    probes {s sh en ckd}
+    probes {s sh en ckd cd1}
 }
 set devices {}
 
