@@ -12,7 +12,7 @@ The library holds one cell so far.
 
 | cell | function | pins | state |
 |---|---|---|---|
-| knurl_rdff_1 | Razor flip-flop, drive 1 | D CLK RESTORE PRE_N Q ERROR VPWR VGND VPB VNB | LVS-clean first layout, 83.72 um wide; open items in `signoff/pending` |
+| knurl_rdff_1 | Razor flip-flop, drive 1 | D CLK RESTORE PRE_N Q ERROR VPWR VGND VPB VNB | LVS-clean first layout, 80.96 um wide; works after extraction at tt; open items in `signoff/pending` |
 
 ## 2. Commands
 
@@ -82,8 +82,8 @@ The files are arranged as follows.
 | `knurl/` | Tcl packages: config, dict, cdl, limits, paint (with `paint_cell.tcl`, Magic's batch script), place (the column placer and the least-width count), verilog |
 | `config/` | `slice.tcl` (the cell template), `corners.tcl` |
 | `cells/CELL/` | a cell's sources (dict, layout script) and committed views (CDL, LEF, Verilog) |
-| `benches/` | corner-free SPICE benches that signoff runs |
+| `benches/` | corner-free SPICE benches that signoff runs, with their post scripts |
 | `signoff/` | `knurl.toml`, `knurl.limits.toml` (locked copy), `pending` |
 | `doc/design_review.rst` | the design review's findings and what covers each |
-| `reports/` | short reports: `layout.md` |
+| `reports/` | short reports: `layout.md`, `behaviour.md` |
 | `tests/` | tcltest suites, `all.tcl`, `paint_bounds.tcl`; `cases/` holds their inputs |
