@@ -27,6 +27,7 @@ The build and the tests are run with make.
 | `bin/knurl paint CELL` | paints `cells/CELL/CELL.mag` in Magic, its LEF to `build/paint/` |
 | `bin/knurl views CELL` | writes the committed views `CELL.cdl`, `CELL.v` and `CELL.lef` |
 | `bin/knurl width CELL` | counts the least width from the dict, beside the drawn width and the 59-site bar |
+| `bin/knurl place CELL` | searches a column order for a compact layout (fixed seed, a count of moves) and prints it with its width |
 
 The behaviour bench can also be run on the CDL, at schematic level, while designing:
 
