@@ -178,8 +178,9 @@ LU.2 and LU.3 as a tapless row cell. Its findings are listed below.
      - high
      - A pfet_01v8_hvt gate keeps 0.74 um from every nfet_01v8_lvt gate; it pairs with an
        nfet_01v8 or with no n gate.
-     - ``knurl::place::pairable`` refuses the pair and the placer's geometry keeps 0.74 um
-       between such gates in neighbouring columns (``tests/place.test``); the count
+     - ``knurl::place::pairable`` refuses the pair and the placer's geometry keeps such
+       gates 0.74 um apart, measured round the corner as Magic measures it, which is
+       0.433 um along x between the rows (``tests/place.test``); the count
        charges a missing flank (``tests/width.test``, width-5 and width-6). The painter
        that draws shared columns is not built.
      - open, ``plan:painter:compact``
