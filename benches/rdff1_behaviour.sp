@@ -298,7 +298,9 @@ echo rawbeh final ontime_max $&final_max
 * node carries !D. It is compared with a reference run in which D returns only
 * after the next rising edge, so clock feedthrough cancels, and must stay within
 * 10% of VDD of it from CLK's fall to just before the next rising edge. The bounds
-* are kept in shell variables, since each run makes a new current plot.
+* are kept in shell variables, since each run makes a new current plot, and the
+* windows are written out here because a defined function keeps the time vector of
+* the plot it was defined in.
 alterparam hold_mode = 1
 alterparam hold_rise = $&hold_ref
 alterparam hold_fall = $&hold_ref
@@ -324,8 +326,10 @@ repeat 9
   tran 10p $&hold_stop
   let vdd_hold = @vvpwr[dc]
   let moved = abs(v(xdut.sh) - interpolate({$refplot}.sh_ref))
-  let sh_rise = wmax(moved, t_first + thigh, t_first + tper - t_sample)
-  let sh_fall = wmax(moved, t_first + tper + thigh, t_first + 2 * tper - t_sample)
+  let rise_win = (time ge t_first + thigh) & (time le t_first + tper - t_sample)
+  let fall_win = (time ge t_first + tper + thigh) & (time le t_first + 2 * tper - t_sample)
+  let sh_rise = vecmax(moved - (1 - rise_win) * 1e3)
+  let sh_fall = vecmax(moved - (1 - fall_win) * 1e3)
   if sh_rise < 0.1 * vdd_hold
     set hi_r = $mid_r
     set pass_r = 1

@@ -145,7 +145,12 @@ code was written. Its findings are listed below.
      - high
      - A second locked row, ``rdff1_keeper_run``: 200 running cycles at ss with D
        toggling. The keeper-removed fault names that row.
-     - Nothing yet. ``benches/rdff1_keeper.sp`` is not written.
+     - ``benches/rdff1_keeper.sp`` with its post script (``tests/keeper.test``): 200
+       running cycles, and the clock stopped 1.2 ms in each phase with D at 0 and at 1. On
+       the CDL without the keeper it gave ``keeper_cycles`` 0 at tt and ss while the
+       stopped hold still passed at ss (1200 us), which is the finding; with the keeper
+       the running row fails at ss after extraction (``signoff/pending``). The fault is
+       not built.
      - open, ``knurl:spec:rdff1_keeper_run``, ``plan:fault:keeper_removed``
 
 3. Second round: row-cell density
