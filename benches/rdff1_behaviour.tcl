@@ -5,7 +5,10 @@
 # ------------------------------------------------------------------------------
 # A fault in the raw lines is an error and exit 1, never a figure.
 
+source [file join [file dirname [file normalize [info script]]] post.tcl]
+
 namespace eval rdff1_behaviour {
+    namespace import ::post::*
     variable count 16
 
     # Scenario fields, in the deck's order
@@ -22,44 +25,6 @@ namespace eval rdff1_behaviour {
 }
 
 # --- Parsing ------------------------------------------------------------------
-
-# A decimal number as ngspice prints it, never nan, inf or hex
-proc rdff1_behaviour::number {text what} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        error "$what: '$text' is not a number"
-    }
-    return [expr {double($text)}]
-}
-
-# Name-value words into a dict holding exactly the expected names
-proc rdff1_behaviour::pairs {words keys what} {
-    if {[llength $words] % 2} {
-        error "$what: odd number of words, a name has no value"
-    }
-    set result [dict create]
-    foreach {name value} $words {
-        if {$name ni $keys} {
-            error "$what: unknown measure '$name'"
-        }
-        if {[dict exists $result $name]} {
-            error "$what: measure '$name' twice"
-        }
-        dict set result $name $value
-    }
-    foreach name $keys {
-        if {![dict exists $result $name]} {
-            error "$what: measure '$name' missing"
-        }
-    }
-    return $result
-}
-
-proc rdff1_behaviour::flag {text what} {
-    if {$text ni {0 1}} {
-        error "$what: flag '$text' is neither 0 nor 1"
-    }
-    return $text
-}
 
 proc rdff1_behaviour::parse_scenario {words vdd} {
     variable count
@@ -263,38 +228,4 @@ proc rdff1_behaviour::table {data} {
     return [join $lines \n]
 }
 
-proc rdff1_behaviour::read_log {path} {
-    if {![file exists $path]} {
-        error "no log $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc rdff1_behaviour::main {arguments} {
-    global env
-    if {[llength $arguments] == 1} {
-        set path [lindex $arguments 0]
-    } elseif {[llength $arguments] == 0 && [info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) run.log]
-    } else {
-        error "usage: tclsh benches/rdff1_behaviour.tcl \[RUN_LOG\] (or SIGNOFF_DIR set)"
-    }
-    set data [parse [read_log $path]]
-    if {[info exists env(SIGNOFF_VDD)] && abs($env(SIGNOFF_VDD) - [dict get $data vdd]) > 1e-6} {
-        error "the deck ran at [dict get $data vdd] V, the corner's VDD is $env(SIGNOFF_VDD) V"
-    }
-    puts [table $data]
-    dict for {name value} [figures $data] {
-        puts [format "%s = %.6g" $name $value]
-    }
-}
-
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {rdff1_behaviour::main $argv} message]} {
-        puts stderr "rdff1_behaviour.tcl: $message"
-        exit 1
-    }
-}
+post::run rdff1_behaviour [info script]

@@ -28,7 +28,9 @@ d8a08a8.
 
 The delays are the latest over the sixteen errant cycles, after CLK's falling 50% point.
 The holds are the least time after CLK falls at which D may return without moving the
-shadow node, found by a bisection in the bench's second part.
+shadow node, found by a bisection in the bench's second part. That part first read its
+windows through a function defined on the first run's time vector; written out on each
+run's own, it gave the same holds at all four points.
 
 ## 2. At ss
 
