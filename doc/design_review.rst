@@ -58,8 +58,10 @@ code was written. Its findings are listed below.
      - The shadow latch closes on ckd, CLK delayed by the inverters cd1 and ckd (group
        ``dly`` of the sizing dict). D's longer hold after CLK falls is the short-path
        budget of knurl_dly_1.
-     - Nothing yet. The capture bench ``benches/rdff1_margins.sp`` is not written.
-     - open, ``knurl:spec:rdff1_shadow_captured``
+     - ``benches/rdff1_margins.sp``: eight arrivals in each direction, the last at the
+       falling edge, captured at tt and ss after extraction (``shadow_captured`` 8,
+       ``shadow_last_ps`` 131 and 82).
+     - closed
    * - 2
      - Eight workers run signoff from one root under one run name, so each run empties
        the others' ``build/signoff`` folder and shares ``build/extracted``.
@@ -75,8 +77,11 @@ code was written. Its findings are listed below.
      - high
      - Stateless transfer curves with ERROR held at 0 V, CLK high and low, the shadow at
        0 and at 1, and every figure from vector extremes (an empty band gives -VDD).
-     - Nothing yet. ``benches/rdff1_margins.sp`` is not written.
-     - open, ``knurl:spec:rdff1_det_margin_lo``, ``_hi``
+     - ``benches/rdff1_margins.sp`` and its post script (``tests/margins.test``): DC
+       sweeps with ERROR forced to 0 V and s and sh forced; margins 92 and 98 mV at tt,
+       126 and 77 mV at ss after extraction. With the skewed inverters' sizes exchanged
+       both read -1800 mV (a trial on the CDL).
+     - closed
    * - 4
      - A shadow latch open in the wrong phase passes when D changes once, and under a
        layout fault the benches' probes of unlabelled inner nets vanish.
@@ -84,8 +89,9 @@ code was written. Its findings are listed below.
      - D returns to its old value one shadow hold time after the falling edge. Every
        probe of the sizing dict (s, sh, en, ckd) is labelled on metal in the top cell,
        and the paint fails when a probe has no metal to label.
-     - Labels: every ``bin/knurl paint``. The capture bench and the wrong-phase fault are
-       not built.
+     - Labels: every ``bin/knurl paint``. The capture bench returns D after the shadow
+       hold and gave ``shadow_captured`` 0 with the shadow's clocks swapped (a trial on
+       the CDL); the fault entry is not built.
      - open, ``plan:fault:shadow_wrong_phase``
    * - 5
      - Bench and figure names differ from the lock, so the locked rows find no figure,
@@ -287,9 +293,9 @@ simulated. Its cases are listed below.
      - medium
      - Behaviours and each shadow arrival run with D rising and falling, the worse
        printed.
-     - ``benches/rdff1_behaviour.sp`` runs eight late arrivals in each direction and
-       prints the worst. The capture bench is not written.
-     - open, ``plan:review2:both_d_edges``
+     - ``benches/rdff1_behaviour.sp`` and ``benches/rdff1_margins.sp`` run eight
+       arrivals in each direction and count one only when both hold.
+     - closed
    * - R4
      - No fast-corner Liberty, though the short-path budget is worst at ff.
      - medium
