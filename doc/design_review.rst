@@ -105,9 +105,10 @@ code was written. Its findings are listed below.
        ss (``tests/behaviour.test`` holds the reductions), and the margins and keeper
        benches print theirs (``tests/margins.test``, ``tests/keeper.test``). On the
        compact layout every locked row passes at tt and ss after extraction. The timing
-       bench is not written.
-     - closed for the behaviour, margins and keeper rows; the timing bench is open,
-       ``plan:bench:rdff1_timing``
+       bench is one body, ``benches/timing.sp``, run by knurl's own deck at tt and ss
+       (``bin/knurl measure``) and by signoff as the command bench ``rdff1_timing``,
+       which gave the same figures at tt (``reports/compare.md``).
+     - closed; the log line's margins are open, ``plan:measure:margins``
    * - 6
      - Eight static ERROR drivers joined on one line sit mid-rail when one bit errs,
        and LVS against ERR0 to ERR7 fails.

@@ -28,8 +28,14 @@ The build and the tests are run with make.
 | `bin/knurl views CELL` | writes the committed views `CELL.cdl`, `CELL.v` and `CELL.lef` |
 | `bin/knurl width CELL` | counts the least width from the dict, beside the drawn width and the 59-site bar |
 | `bin/knurl place CELL` | searches a column order for the compact painter (fixed seed, a count of moves), prints it with its width and writes `cells/CELL/CELL.columns.tcl` |
+| `bin/knurl measure CELL` | extracts CELL with `signoff extract`, runs the timing bench at tt and ss at once (each in `runs/measure/CELL/CORNER`) and appends one log line a corner to `runs/measure/CELL/points.tsv`; CELL may be a kit cell with a bench body, such as sky130_fd_sc_hd__dfxtp_1 |
+| `bin/knurl corner CELL CORNER NETLIST DIR` | the timing bench at one corner, which `measure` runs |
 
-The behaviour bench can also be run on the CDL, at schematic level, while designing:
+The timing bench (clock-to-Q, setup, hold, objective and energy per clock) is knurl's
+own Tcl driving one ngspice session a corner (`knurl/timing.tcl`). signoff runs it as
+the command bench `rdff1_timing`, and `reports/compare.md` holds its figures beside the
+kit's sky130_fd_sc_hd__dfxtp_1. The behaviour bench can also be run on the CDL, at
+schematic level, while designing:
 
     signoff sim signoff/knurl.toml rdff1_behaviour --corner tt --schematic
 
@@ -81,11 +87,11 @@ The files are arranged as follows.
 | path | contents |
 |---|---|
 | `bin/knurl` | command line, a dispatch table with one row a command |
-| `knurl/` | Tcl packages: config, dict, cdl, limits, place (the column placer and the least-width count), compact (the painter's shapes), paint (Magic's emitter, with `paint_cell.tcl`, Magic's batch script), verilog; `route.py`, the painter's grid router |
+| `knurl/` | Tcl packages: config, dict, cdl, limits, place (the column placer and the least-width count), compact (the painter's shapes), paint (Magic's emitter, with `paint_cell.tcl`, Magic's batch script), verilog, deck (knurl's decks), spice (an ngspice session), wave (waveform measures), search (the secant search), timing (the timing bench), measure (figures and the log line); `route.py`, the painter's grid router |
 | `config/` | `slice.tcl` (the cell template), `corners.tcl` |
 | `cells/CELL/` | a cell's sources (dict and column order) and committed views (CDL, LEF, Verilog) |
-| `benches/` | corner-free SPICE benches that signoff runs, with their post scripts |
+| `benches/` | corner-free SPICE benches that signoff runs, with their post scripts; `timing.sp` and each cell's `*_timing.sp`, the timing bench's bodies, with `timing.tcl`, the command that signoff runs |
 | `signoff/` | `knurl.toml`, `knurl.limits.toml` (locked copy), `pending` |
 | `doc/design_review.rst` | the design review's findings and what covers each |
-| `reports/` | short reports: `layout.md`, `behaviour.md` |
+| `reports/` | short reports: `layout.md`, `behaviour.md`, `compare.md` |
 | `tests/` | tcltest suites, `all.tcl`, `paint_bounds.tcl`; `cases/` holds their inputs |
