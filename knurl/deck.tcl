@@ -53,4 +53,22 @@ proc knurl::deck::write {path title header netlist bodies} {
     return $path
 }
 
+# A whole bench deck with knurl's header and netlist in place of signoff's: the
+# bench's own title line gives way to `title`, and the rest of it follows as written
+proc knurl::deck::write_bench {path title header netlist bench} {
+    foreach file [list $netlist $bench] {
+        if {![file isfile $file]} { error "knurl::deck: no file $file" }
+    }
+    set f [open $bench]
+    set lines [split [read $f] \n]
+    close $f
+    if {![regexp -line {^\.end\s*$} [join $lines \n]]} { error "knurl::deck: $bench has no .end line" }
+    set text [list $title {*}$header ".include [file normalize $netlist]" {*}[lrange $lines 1 end]]
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    puts -nonewline $f [join $text \n]
+    close $f
+    return $path
+}
+
 package provide knurl::deck 0.1

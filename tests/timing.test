@@ -204,4 +204,19 @@ test timing-31 {the tt header loads the kit's tt section at 1.80 V and 25 C} -bo
          [lindex $lines 2] [lindex $lines 3]
 } -result {1 {.temp 25} {.param vdd=1.80}}
 
+test timing-32 {a whole bench deck keeps all but its title line, after the header and netlist} -body {
+    set bench [makeFile "old title\nR1 a 0 1k\n.end" bench.sp]
+    set netlist [makeFile "* netlist" netlist.spice]
+    set path [knurl::deck::write_bench [file join $test_tmp bench_deck.sp] "new title" {{.temp 25}} $netlist $bench]
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+    list [lindex $lines 0] [lindex $lines 1] [string match {.include *netlist.spice} [lindex $lines 2]] [lrange $lines 3 end]
+} -result {{new title} {.temp 25} 1 {{R1 a 0 1k} .end {}}}
+
+test timing-33 {a bench deck without its .end fails} -body {
+    set bench [makeFile "title\nR1 a 0 1k" cut.sp]
+    knurl::deck::write_bench [file join $test_tmp cut_deck.sp] title {} [makeFile "* netlist" n2.spice] $bench
+} -returnCodes error -match glob -result {knurl::deck: *cut.sp has no .end line}
+
 cleanupTests
