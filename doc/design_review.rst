@@ -108,7 +108,7 @@ code was written. Its findings are listed below.
        bench is one body, ``benches/timing.sp``, run by knurl's own deck at tt and ss
        (``bin/knurl measure``) and by signoff as the command bench ``rdff1_timing``,
        which gave the same figures at tt (``reports/compare.md``).
-     - closed; the log line's margins are open, ``plan:measure:margins``
+     - closed
    * - 6
      - Eight static ERROR drivers joined on one line sit mid-rail when one bit errs,
        and LVS against ERR0 to ERR7 fails.

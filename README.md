@@ -28,8 +28,8 @@ The build and the tests are run with make.
 | `bin/knurl views CELL` | writes the committed views `CELL.cdl`, `CELL.v` and `CELL.lef` |
 | `bin/knurl width CELL` | counts the least width from the dict, beside the drawn width and the 59-site bar |
 | `bin/knurl place CELL` | searches a column order for the compact painter (fixed seed, a count of moves), prints it with its width and writes `cells/CELL/CELL.columns.tcl` |
-| `bin/knurl measure CELL` | extracts CELL with `signoff extract`, runs the timing bench at tt and ss at once (each in `runs/measure/CELL/CORNER`) and appends one log line a corner to `runs/measure/CELL/points.tsv`; CELL may be a kit cell with a bench body, such as sky130_fd_sc_hd__dfxtp_1 |
-| `bin/knurl corner CELL CORNER NETLIST DIR` | the timing bench at one corner, which `measure` runs |
+| `bin/knurl measure CELL` | extracts CELL with `signoff extract`, runs the timing bench and the cell's margins bench at tt and ss at once (each corner in `runs/measure/CELL/CORNER`) and appends one log line a corner to `runs/measure/CELL/points.tsv`; CELL may be a kit cell with a bench body, such as sky130_fd_sc_hd__dfxtp_1 |
+| `bin/knurl corner CELL CORNER NETLIST DIR` | the benches of one corner, which `measure` runs |
 
 The timing bench (clock-to-Q, setup, hold, objective and energy per clock) is knurl's
 own Tcl driving one ngspice session a corner (`knurl/timing.tcl`). signoff runs it as
