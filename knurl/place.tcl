@@ -477,21 +477,34 @@ proc knurl::place::least_width {sizing} {
         total_um [format %.3f $total] sites [expr {int(ceil($total / $site - 1e-9))}]]
 }
 
-# Width of a LEF macro, from its one SIZE line
-proc knurl::place::lef_width {path} {
+# Width and height of a LEF macro, from its one SIZE line; with `macro`, of that
+# macro in a library LEF
+proc knurl::place::lef_size {path {macro ""}} {
     if {![file isfile $path]} { error "knurl::place: no LEF $path" }
     set f [open $path]
     set text [read $f]
     close $f
+    if {$macro ne ""} {
+        set start [string first "MACRO $macro\n" $text]
+        set end [string first "\nEND $macro\n" $text $start]
+        if {$start < 0 || $end < 0} { error "knurl::place: $path has no macro $macro" }
+        set text [string range $text $start $end]
+    }
     set sizes [regexp -all -inline -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;\s*$} $text]
     if {[llength $sizes] != 3} {
         error "knurl::place: $path has [expr {[llength $sizes] / 3}] SIZE lines, not one"
     }
-    set width [lindex $sizes 1]
-    if {![string is double -strict $width] || $width <= 0} {
-        error "knurl::place: $path: SIZE width '$width' is not a positive number"
+    lassign $sizes -> width height
+    foreach value [list $width $height] name {width height} {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "knurl::place: $path: SIZE $name '$value' is not a positive number"
+        }
     }
-    return $width
+    return [list $width $height]
+}
+
+proc knurl::place::lef_width {path} {
+    return [lindex [lef_size $path] 0]
 }
 
 # Chains that cover one row's fingers: per connected part of the row's graph (nets

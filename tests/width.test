@@ -112,4 +112,21 @@ test width-14 {a missing LEF fails} -body {
     knurl::place::lef_width [file join $cases no_such.lef]
 } -returnCodes error -match glob -result {*no LEF*}
 
+# Two macros in one library LEF, as the kit's
+set library [makeFile "MACRO a_1\n  SIZE 1.380 BY 2.720 ;\nEND a_1\nMACRO b_1\n  SIZE 7.360 BY 2.720 ;\nEND b_1\nEND LIBRARY" library.lef]
+
+test width-15 {a named macro's SIZE in a library LEF, either macro} -body {
+    list [knurl::place::lef_size $library b_1] [knurl::place::lef_size $library a_1]
+} -result {{7.360 2.720} {1.380 2.720}}
+test width-16 {the area by hand: 7.36 x 2.72 um is 20.02 um2} -body {
+    lassign [knurl::place::lef_size $library b_1] w h
+    format %.2f [expr {$w * $h}]
+} -result 20.02
+test width-17 {a macro that the library lacks fails} -body {
+    knurl::place::lef_size $library c_1
+} -returnCodes error -match glob -result {*has no macro c_1}
+test width-18 {a garbled height fails} -body {
+    knurl::place::lef_size [makeFile "  SIZE 7.36 BY 2,72 ;" height.lef]
+} -returnCodes error -match glob -result {*SIZE height '2,72' is not a positive number}
+
 cleanupTests
