@@ -68,8 +68,11 @@ shadow clock), and it was under 0.3 uA 2 ns after the edge. The reference paper'
 overheads are taken against a plain flip-flop of the same library and are compared only
 once knurl_dff_1 exists (`plan:cell:knurl_dff_1`).
 
-One `bin/knurl measure knurl_rdff_1` ran tt and ss at once in 398 s on this machine
-(about 70 transients a corner), and the kit flop's in 27 s.
+One `bin/knurl measure knurl_rdff_1` ran the timing bench at tt and ss at once in 398 s
+on this machine at commit 843a9ab (about 70 transients a corner), and the kit flop's in
+27 s. From commit 87277c8 each corner also runs the margins bench, and the same command
+took 914 s while a faults run shared the machine. It gave the same timing figures and
+margins of 86.6 and 99.4 mV at tt, 122.6 and 77.8 mV at ss.
 
 ## 3. Second simulation and hand checks
 
