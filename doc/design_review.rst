@@ -91,9 +91,12 @@ code was written. Its findings are listed below.
        probe of the sizing dict (s, sh, en, ckd) is labelled on metal in the top cell,
        and the paint fails when a probe has no metal to label.
      - Labels: every ``bin/knurl paint``. The capture bench returns D after the shadow
-       hold and gave ``shadow_captured`` 0 with the shadow's clocks swapped (a trial on
-       the CDL); the fault entry is not built.
-     - open, ``plan:fault:shadow_wrong_phase``
+       hold. The ``[[fault]]`` ``shadow_wrong_phase`` (cd1 and ckd exchanged on the
+       shadow latch's four clock gates, repainted) gave ``shadow_captured`` 0 at tt after
+       extraction and failed ``rdff1_err_late``, ``rdff1_err_ontime`` and
+       ``rdff1_restore`` as well, in ``signoff run --only faults`` on a clone of the
+       sources.
+     - closed
    * - 5
      - Bench and figure names differ from the lock, so the locked rows find no figure,
        and a figure in volts would pass where a fraction must fail.
@@ -138,8 +141,12 @@ code was written. Its findings are listed below.
      - medium
      - Each fault builds narrowly (``bin/knurl paint CELL``) and names the spec row that
        it fails.
-     - Nothing yet. No fault is built.
-     - open, ``plan:fault:*``
+     - The three circuit faults in ``tests/faults/`` are ``[[fault]]`` entries of
+       ``signoff/knurl.toml`` built by ``tclsh bin/knurl paint knurl_rdff_1`` alone, and
+       each fails its named row (four entries, since the skew fault fails both margin
+       rows). The loop's own fault needs the loop.
+     - closed for the three circuit faults; ``plan:fault:loop_prelayout``,
+       ``plan:fault:fragile_builds``
    * - 10
      - Painting at every corner of the bounds is 2^50 sizings.
      - medium
@@ -160,8 +167,13 @@ code was written. Its findings are listed below.
        the CDL without the keeper it gave ``keeper_cycles`` 0 at tt and ss while the
        stopped hold still passed at ss (1200 us), which is the finding. With the keeper
        the running row failed at ss on the first layout's extraction (1 cycle) and passes
-       on the compact layout's (200 cycles). The fault is not built.
-     - open, ``plan:fault:keeper_removed``
+       on the compact layout's (200 cycles). The ``[[fault]]`` ``keeper_removed``
+       (``kp_p`` taken out of the dict and the layout) gave ``keeper_cycles`` 0 at ss
+       after extraction and fails ``rdff1_keeper_run``. On that extraction the stopped
+       hold failed too, in two of its four cases by 51 to 57 mV below 90% of VDD, so the
+       leakage that held the node on the CDL does not quite hold it on this layout. That
+       margin is too thin for a fault entry, and the running row stays the guard.
+     - closed
 
 3. Second round: row-cell density
 =================================
