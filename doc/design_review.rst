@@ -60,8 +60,9 @@ code was written. Its findings are listed below.
        ``dly`` of the sizing dict). D's longer hold after CLK falls is the short-path
        budget of knurl_dly_1.
      - ``benches/rdff1_margins.sp``: eight arrivals in each direction, the last at the
-       falling edge, captured at tt and ss after extraction (``shadow_captured`` 8,
-       ``shadow_last_ps`` 131 and 82).
+       falling edge, captured at tt and ss after extraction of the compact layout
+       (``shadow_captured`` 8, ``shadow_last_ps`` 82 at tt and 115 at ss, ``bin/knurl
+       measure knurl_rdff_1`` at commit 87277c8).
      - closed
    * - 2
      - Eight workers run signoff from one root under one run name, so each run empties
@@ -79,9 +80,11 @@ code was written. Its findings are listed below.
      - Stateless transfer curves with ERROR held at 0 V, CLK high and low, the shadow at
        0 and at 1, and every figure from vector extremes (an empty band gives -VDD).
      - ``benches/rdff1_margins.sp`` and its post script (``tests/margins.test``): DC
-       sweeps with ERROR forced to 0 V and s and sh forced; margins 92 and 98 mV at tt,
-       126 and 77 mV at ss after extraction. With the skewed inverters' sizes exchanged
-       both read -1800 mV (a trial on the CDL).
+       sweeps with ERROR forced to 0 V and s and sh forced; margins 86.6 and 99.4 mV at
+       tt, 122.6 and 77.8 mV at ss after extraction of the compact layout (``bin/knurl
+       measure knurl_rdff_1`` at commit 87277c8, which runs the same bench with knurl's
+       header). The ``[[fault]]`` ``skew_sizes_exchanged`` (the skewed inverters' sizes
+       exchanged, repainted) reads -1800 mV for both at tt and fails both margin rows.
      - closed
    * - 4
      - A shadow latch open in the wrong phase passes when D changes once, and under a
