@@ -3,9 +3,9 @@
 * Clock, data, supplies and load of the timing bench.
 * ------------------------------------------------------------------------------
 * A body that knurl/timing.tcl includes after the models and the netlist, with the
-* cell's own line (benches/CELL_timing.sp). Its run has CLK's rising edges at
-* t_first + n*tper; D makes one step of 50% at d_delay from d_first to d_second
-* (fractions of vdd), or toggles every d_period/2 from there.
+* cell's own line (benches/CELL_timing.sp). CLK rises at t_first + n*tper. D steps
+* from d_first to d_second (fractions of vdd) with its 50% point at d_delay, and with
+* d_width and d_period of one and two clock periods it toggles every cycle.
 
 * --- Timing -------------------------------------------------------------------
 .param tper     = 5n

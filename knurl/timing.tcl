@@ -118,10 +118,9 @@ proc knurl::timing::setup {session direction vdd} {
     variable setup_span
     variable tolerance
     variable calls
-    variable degradation
     lassign $setup_span early late
     set settled [clk_to_q $session $direction $late $vdd]
-    set limit [expr {(1.0 + $degradation) * $settled}]
+    set limit [setup_limit $settled]
     set found [knurl::search::root [list knurl::timing::setup_excess $session $direction $vdd $limit] \
         $early $late $tolerance $calls]
     set at [dict get $found below]
@@ -138,9 +137,8 @@ proc knurl::timing::hold {session direction vdd} {
     variable hold_span
     variable tolerance
     variable calls
-    variable disturbance
     lassign $hold_span early late
-    set limit [expr {$disturbance * $vdd}]
+    set limit [hold_limit $vdd]
     set found [knurl::search::root [list knurl::timing::hold_excess $session $direction $vdd $limit] \
         $early $late $tolerance $calls]
     return [list [dict get $found below] [dict get $found calls]]
@@ -148,6 +146,17 @@ proc knurl::timing::hold {session direction vdd} {
 
 proc knurl::timing::hold_excess {session direction vdd limit hold} {
     return [expr {[disturbance $session $direction $hold $vdd] - $limit}]
+}
+
+# Limits: a clock-to-Q or a movement of Q equal to its limit still passes
+proc knurl::timing::setup_limit {settled} {
+    variable degradation
+    return [expr {(1.0 + $degradation) * $settled}]
+}
+
+proc knurl::timing::hold_limit {vdd} {
+    variable disturbance
+    return [expr {$disturbance * $vdd}]
 }
 
 # --- Energy -------------------------------------------------------------------------

@@ -156,6 +156,23 @@ test timing-25 {the worse of two edges is the greater, in both orders} -body {
     list [knurl::timing::worse 120.5 98.0] [knurl::timing::worse 98.0 120.5]
 } -result {120.5 120.5}
 
+test timing-34 {setup: clock-to-Q at 110% of 500 ps passes, 0.1 ps more fails} -body {
+    set limit [knurl::timing::setup_limit 500e-12]
+    list [expr {550e-12 - $limit <= 1e-18}] [expr {550.1e-12 - $limit <= 1e-18}]
+} -result {1 0}
+
+test timing-35 {hold: Q moved by 10% of 1.8 V passes, 1 mV more fails} -body {
+    set limit [knurl::timing::hold_limit 1.8]
+    list [expr {0.18 - $limit <= 1e-12}] [expr {0.181 - $limit <= 1e-12}]
+} -result {1 0}
+
+proc at_limit {x} { expr {$x < 0.37 ? 1.0 : 0.0} }
+
+test timing-36 {the search counts f = 0, a figure at its limit, on the passing side} -body {
+    set found [knurl::search::root at_limit 0.0 1.0 1e-3 40]
+    list [expr {[dict get $found below] >= 0.37}] [dict get $found f_below] [dict get $found f_above]
+} -result {1 0.0 1.0}
+
 # --- Session and deck -----------------------------------------------------------
 
 set rc_deck [file join $cases timing_rc.sp]
