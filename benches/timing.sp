@@ -18,13 +18,13 @@
 .param d_width  = 1u
 .param d_period = 2u
 
-* --- Supplies, clock and data ---------------------------------------------------
+* --- Supplies, clock and data -------------------------------------------------
 Vvpwr vpwr 0 {vdd}
 Vvgnd vgnd 0 0
 Vclk  clk  0 PULSE(0 {vdd} {t_first - tramp/2} {tramp} {tramp} {thigh - tramp} {tper})
 Vd    d    0 PULSE({d_first*vdd} {d_second*vdd} {d_delay - tramp/2} {tramp} {tramp} {d_width - tramp} {d_period})
 
-* --- Load -----------------------------------------------------------------------
+* --- Load ---------------------------------------------------------------------
 * Four sky130_fd_sc_hd__inv_1 A pins of the kit's tt Liberty, 2.302 fF each
 .param c_load = 9.21f
 Cload q vgnd {c_load}

@@ -35,12 +35,12 @@ namespace eval knurl::timing {
     variable vectors     {v(clk) v(d) v(q) i(vvpwr) i(vclk) i(vd)}
 }
 
-# --- Session ----------------------------------------------------------------------
+# --- Session ------------------------------------------------------------------
 
 proc knurl::timing::start {deck dir} {
     set chan [knurl::spice::open_session $deck $dir]
     knurl::spice::step $chan {{set wr_singlescale} {set wr_vecnames} {option numdgt=10}}
-    return [dict create chan $chan dir $dir count 0]
+    return [dict create chan $chan dir $dir]
 }
 
 # One transient with the bench's parameters set as given; returns the waveform
@@ -52,13 +52,15 @@ proc knurl::timing::transient {session parameters stop} {
     set commands {}
     dict for {name value} $parameters { lappend commands "alterparam $name=$value" }
     lappend commands reset
+    # A 50 ps largest step moved clock-to-Q by under 0.3 ps against 10 ps, at a
+    # quarter of the time
     lappend commands [format "tran 20p %.6g 0 50p" $stop]
     lappend commands "wrdata $file $vectors"
     knurl::spice::step $chan $commands
     return [knurl::wave::read $file]
 }
 
-# --- Probes -------------------------------------------------------------------------
+# --- Probes -------------------------------------------------------------------
 
 # The edge that the probes measure: CLK's second rising edge
 proc knurl::timing::edge {} {
@@ -110,7 +112,7 @@ proc knurl::timing::disturbance_of {wave old from to} {
     return [expr {max(abs($high - $old), abs($old - $low))}]
 }
 
-# --- Searches -----------------------------------------------------------------------
+# --- Searches -----------------------------------------------------------------
 
 # Setup of one direction: the least setup whose clock-to-Q is within the
 # degradation of the settled value. Returns {settled setup clk_to_q_at_setup calls}.
@@ -159,7 +161,7 @@ proc knurl::timing::hold_limit {vdd} {
     return [expr {$disturbance * $vdd}]
 }
 
-# --- Energy -------------------------------------------------------------------------
+# --- Energy -------------------------------------------------------------------
 
 # Energy of one run over the measured cycles, per cycle: from VPWR, and into the
 # CLK and D pins (the charge that each source pushes in, times VDD)
@@ -183,7 +185,7 @@ proc knurl::timing::energy_of {wave vdd from to cycles} {
     return [dict create supply $supply clock $clock data $data]
 }
 
-# --- Figures ------------------------------------------------------------------------
+# --- Figures ------------------------------------------------------------------
 
 # The worse of two edges: the greater
 proc knurl::timing::worse {a b} {

@@ -12,7 +12,7 @@ namespace eval knurl::wave {
     variable number_re {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
-# --- Reading --------------------------------------------------------------------
+# --- Reading ------------------------------------------------------------------
 
 # wrdata with wr_singlescale and wr_vecnames: a header of names, then one row a
 # time point, every value a number
@@ -61,7 +61,7 @@ proc knurl::wave::column {wave name} {
     return [dict get $wave $name]
 }
 
-# --- Measures -------------------------------------------------------------------
+# --- Measures -----------------------------------------------------------------
 
 # First time after `from` at which `name` crosses `level` in direction rise or fall,
 # by linear interpolation; a crossing needs a sample on the near side at or after

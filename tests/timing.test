@@ -23,7 +23,7 @@ proc wave_of {names rows} {
 # Q rising through 0.9 V between 1.0 ns and 1.2 ns, a step of 0.6 V to 1.2 V
 set step [wave_of {time v(q)} {{0 0} {1e-9 0.6} {1.2e-9 1.2} {2e-9 1.8}}]
 
-# --- Reading --------------------------------------------------------------------
+# --- Reading ------------------------------------------------------------------
 
 test timing-1 {a waveform file reads into columns} -body {
     llength [knurl::wave::column $step v(q)]
@@ -49,7 +49,7 @@ test timing-6 {a vector that the file lacks fails} -body {
     knurl::wave::column $step v(d)
 } -returnCodes error -match glob -result {knurl::wave: no vector 'v(d)'*}
 
-# --- Crossings and extremes ---------------------------------------------------------
+# --- Crossings and extremes ---------------------------------------------------
 
 test timing-7 {a rising crossing is interpolated: 1.0 + 0.3/0.6 of 0.2 ns} -body {
     format %.4g [knurl::wave::cross $step v(q) 0.9 rise 0 3e-9]
@@ -71,7 +71,7 @@ test timing-11 {a window without a sample fails} -body {
     knurl::wave::extremes $step v(q) 1.3e-9 1.5e-9
 } -returnCodes error -match glob -result {knurl::wave: no sample of v(q)*}
 
-# --- Integrals ------------------------------------------------------------------
+# --- Integrals ----------------------------------------------------------------
 
 # -1 mA for 1 ns and +1 mA for 1 ns, crossing zero halfway between 1 and 2 ns
 set current [wave_of {time i(v)} {{0 -1e-3} {1e-9 -1e-3} {2e-9 1e-3} {3e-9 1e-3}}]
@@ -92,7 +92,7 @@ test timing-15 {an integral past the run's end fails} -body {
     knurl::wave::integral $current i(v) 0 4e-9
 } -returnCodes error -match glob -result {*outside the run*}
 
-# --- Search ---------------------------------------------------------------------
+# --- Search -------------------------------------------------------------------
 
 proc cube {x} { expr {$x ** 3 - 2.0} }
 proc falling_step {x} { expr {$x < 0.37 ? 1.0 : -1.0} }
@@ -125,7 +125,7 @@ test timing-20 {a function that gives nan fails} -body {
     knurl::search::root broken 0.0 1.0 1e-3 40
 } -returnCodes error -match glob -result {*gave 'nan', not a number}
 
-# --- Figures of one run ---------------------------------------------------------
+# --- Figures of one run -------------------------------------------------------
 
 test timing-21 {clock-to-Q from the edge at 0.5 ns: 0.6 ns} -body {
     format %.4g [knurl::timing::clk_to_q_of $step rise 1.8 0.5e-9 2e-9]
@@ -173,7 +173,7 @@ test timing-36 {the search counts f = 0, a figure at its limit, on the passing s
     list [expr {[dict get $found below] >= 0.37}] [dict get $found f_below] [dict get $found f_above]
 } -result {1 0.0 1.0}
 
-# --- Session and deck -----------------------------------------------------------
+# --- Session and deck ---------------------------------------------------------
 
 set rc_deck [file join $cases timing_rc.sp]
 
