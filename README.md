@@ -32,10 +32,11 @@ The build and the tests are run with make.
 | `bin/knurl corner CELL CORNER NETLIST DIR` | the benches of one corner, which `measure` runs |
 
 The timing bench (clock-to-Q, setup, hold, objective and energy per clock) is knurl's
-own Tcl driving one ngspice session a corner (`knurl/timing.tcl`). signoff runs it as
-the command bench `rdff1_timing`, and `reports/compare.md` holds its figures beside the
-kit's sky130_fd_sc_hd__dfxtp_1. The behaviour bench can also be run on the CDL, at
-schematic level, while designing:
+own Tcl driving one ngspice session a corner (`knurl/timing.tcl`). It is also the
+command bench `rdff1_timing` of `signoff sim`. No locked row reads its figures, so
+`signoff run` leaves it out. `reports/compare.md` holds its figures beside the kit's
+sky130_fd_sc_hd__dfxtp_1. The behaviour bench can also be run on the CDL, at schematic
+level, while designing:
 
     signoff sim signoff/knurl.toml rdff1_behaviour --corner tt --schematic
 
