@@ -76,9 +76,10 @@ margins of 86.6 and 99.4 mV at tt, 122.6 and 77.8 mV at ss.
 
 ## 3. Second simulation and hand checks
 
-signoff runs the same bench as its command bench `rdff1_timing`, with its own model
-header and its own extraction. `signoff sim signoff/knurl.toml rdff1_timing --corner tt`
-at commit 843a9ab gave every figure of the tt column above to the last printed digit,
+`signoff sim` runs the same bench as the command bench `rdff1_timing`, with its own
+model header and its own extraction. `signoff sim signoff/knurl.toml rdff1_timing
+--corner tt` at commit 843a9ab gave every figure of the tt column above to the last
+printed digit,
 setup 197.5 and 488.0 ps among them, so knurl's deck and header agree with signoff's.
 
 `benches/rdff1_timing_check.sp` measures the same stimulus with ngspice's own `meas`
