@@ -24,18 +24,22 @@ namespace eval knurl::spice {
     }
 }
 
-# Open a session on `deck` in folder `dir`, with a .spiceinit there that keeps
-# ngspice to one thread. Returns the session's channel.
-proc knurl::spice::open_session {deck dir} {
-    variable program
-    if {![file isfile $deck]} { error "knurl::spice: no deck $deck" }
-    if {[auto_execok $program] eq ""} { error "knurl::spice: $program is not installed" }
+# A .spiceinit in folder `dir` that keeps ngspice to one thread
+proc knurl::spice::init {dir} {
     file mkdir $dir
     set f [open [file join $dir .spiceinit] w]
     puts $f "set num_threads=1"
     puts $f "set ngbehavior=hsa"
     puts $f "set ng_nomodcheck"
     close $f
+}
+
+# Open a session on `deck` in folder `dir`. Returns the session's channel.
+proc knurl::spice::open_session {deck dir} {
+    variable program
+    if {![file isfile $deck]} { error "knurl::spice: no deck $deck" }
+    if {[auto_execok $program] eq ""} { error "knurl::spice: $program is not installed" }
+    init $dir
     set here [pwd]
     cd $dir
     try {
@@ -75,6 +79,24 @@ proc knurl::spice::step {chan commands} {
         }
     }
     return $answer
+}
+
+# A whole deck with its own .control section, run once in batch mode in folder
+# `dir`; its output goes to `log`, and a run that ngspice ends with an error fails
+proc knurl::spice::batch {deck dir log} {
+    variable program
+    if {![file isfile $deck]} { error "knurl::spice: no deck $deck" }
+    if {[auto_execok $program] eq ""} { error "knurl::spice: $program is not installed" }
+    init $dir
+    set here [pwd]
+    cd $dir
+    try {
+        exec $program -b [file normalize $deck] > $log 2>@1
+    } on error message {
+        error "knurl::spice: $deck failed (log $log): $message"
+    } finally {
+        cd $here
+    }
 }
 
 proc knurl::spice::close_session {chan} {

@@ -206,6 +206,27 @@ test timing-28 {a program that is not installed fails} -body {
     }
 } -returnCodes error -result {knurl::spice: ngspice_not_here is not installed}
 
+test timing-37 {a batch run writes its deck's output to the log} -body {
+    set deck [makeFile "RC batch\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho knurl_batch_current = \$&i(V1)\n.endc\n.end" batch.sp]
+    set dir [makeDirectory batch]
+    knurl::spice::batch $deck $dir [file join $dir run.log]
+    set f [open [file join $dir run.log]]
+    set text [read $f]
+    close $f
+    regexp {knurl_batch_current = (\S+)} $text -> current
+    format %.3g $current
+} -result -0.001
+
+test timing-38 {a batch deck that is missing fails} -body {
+    knurl::spice::batch [file join $test_tmp none.sp] [makeDirectory batch_none] [file join $test_tmp none.log]
+} -returnCodes error -match glob -result {knurl::spice: no deck *none.sp}
+
+test timing-39 {a batch deck that ngspice refuses fails, naming its log} -body {
+    set deck [makeFile "bad\nX1 a 0 nosuchsub\n.control\nop\n.endc\n.end" bad.sp]
+    set dir [makeDirectory batch_bad]
+    knurl::spice::batch $deck $dir [file join $dir run.log]
+} -returnCodes error -match glob -result {knurl::spice: *bad.sp failed (log *run.log)*}
+
 test timing-29 {a corner that the table lacks fails} -body {
     knurl::deck::header nokit
 } -returnCodes error -match glob -result {*no corner 'nokit'*}
