@@ -15,16 +15,12 @@ package require knurl::place
 namespace eval knurl::compact {
     # Rules of the drawing (sky130A, full rules)
     variable licon_um       0.17   ;# licon.1
-    variable licon_space_um 0.17   ;# licon.2
     variable endcap_um      0.13   ;# poly.8
     variable poly_diff_um   0.075  ;# poly.4
     variable pad_w_um       0.27   ;# licon and 0.05 each side, licon.8
     variable pad_h_um       0.33   ;# licon and 0.08 each side, licon.8a
     variable li_encl_um     0.08   ;# li.5
-    variable diff_encl_um   0.06   ;# licon.5c, along the row
-    variable diff_top_um    0.04   ;# licon.5a, across the row
-    variable n_contact_um   0.06   ;# ndiff bottom to the first licon
-    variable p_contact_um   0.21   ;# pdiff bottom to the first licon
+    variable diff_encl_um   0.06   ;# licon.5c, along the row at the cell's sides
 
     # Where a terminal joins the router's grid: n contacts, gate pads, p contacts
     variable terminal_y {n 0.52 g 1.20 p 1.78}
@@ -48,16 +44,12 @@ proc knurl::compact::magic_type {type} {
 # width, shapes, terminals ({net x y} of every gate pad and node contact off the rails).
 proc knurl::compact::draw {sizing columns} {
     variable licon_um
-    variable licon_space_um
     variable endcap_um
     variable poly_diff_um
     variable pad_w_um
     variable pad_h_um
     variable li_encl_um
     variable diff_encl_um
-    variable diff_top_um
-    variable n_contact_um
-    variable p_contact_um
     variable terminal_y
     set column_um $knurl::place::column_um
     set table [knurl::place::fingers $sizing]
@@ -78,7 +70,8 @@ proc knurl::compact::draw {sizing columns} {
     set terminals {}
 
     # Diffusion of each finger, from contact to contact of its chain; a wider finger
-    # stops short of a narrower neighbour's gate. Each contact notes the least width
+    # stops short of a narrower neighbour's gate, and a chain's end at a break takes
+    # the enclosure of knurl::place::end_encl_um. Each contact notes the least width
     # of the fingers beside it.
     set contact_w [dict create]
     foreach side {n p} {
@@ -92,8 +85,9 @@ proc knurl::compact::draw {sizing columns} {
             set l [lindex $lengths $id]
             set w [lindex $widths $id]
             set offset [knurl::place::contact_offset $l $column_um]
-            set x1 [expr {$xc - $offset - $half_licon - $diff_encl_um}]
-            set x2 [expr {$xc + $offset + $half_licon + $diff_encl_um}]
+            set break_encl [knurl::place::end_encl_um $side $w]
+            set x1 [expr {$xc - $offset - $half_licon - ($k > 0 ? $break_encl : $diff_encl_um)}]
+            set x2 [expr {$xc + $offset + $half_licon + ($k + 1 < $count ? $break_encl : $diff_encl_um)}]
             if {$k > 0} {
                 lassign [lindex $items $k-1] pcol pid pleft pright
                 if {$pright eq $left} {
@@ -154,10 +148,9 @@ proc knurl::compact::draw {sizing columns} {
         lassign $contact net xn side
         set bottom [dict get $bottoms $side]
         set w [dict get $contact_w [format "%s %.3f" $side $xn]]
-        set first [expr {$bottom + ($side eq "n" ? $n_contact_um : $p_contact_um)}]
-        set cuts [list $first]
-        set second [expr {$first + $licon_um + $licon_space_um}]
-        if {$second + $licon_um + $diff_top_um <= $bottom + $w + 1e-9} { lappend cuts $second }
+        set cuts {}
+        foreach cut [knurl::place::contact_cuts $side $w] { lappend cuts [expr {$bottom + $cut}] }
+        set first [lindex $cuts 0]
         set type [expr {$side eq "n" ? "ndiffc" : "pdiffc"}]
         foreach c1 $cuts {
             lappend shapes [list $type [expr {$xn - $half_licon}] $c1 [expr {$xn + $half_licon}] \

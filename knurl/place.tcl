@@ -17,13 +17,18 @@ namespace eval knurl::place {
     variable poly_space_um   0.21   ;# poly.2
     variable gap_plain_um    0.21   ;# gate to gate over an uncontacted node
     variable gap_contact_um  0.28   ;# 0.055 + licon 0.17 + 0.055, licon.11
-    variable gap_break_um    0.84   ;# 0.285 to each diffusion's end and 0.27 between, difftap.3
+    variable diff_space_um   0.27   ;# difftap.3, between two chains' ends
     variable gap_vt_um       0.36   ;# lvtn.3a, hvtp.4
     variable gap_vt_diff_um  0.415  ;# lvtn.3b, within one diffusion
     variable gap_step_um     0.325  ;# a wider diffusion 0.25 past its gate (poly.7), 0.075 short of the next (poly.4)
     variable lvtn_hvtp_um    0.74   ;# lvtn.9, measured round the corner
     variable contact_um      0.14   ;# gate edge to node contact centre, 0.055 + 0.085
     variable diff_end_um     0.145  ;# node contact centre to the diffusion's end, 0.085 + 0.06
+    variable licon_um        0.17   ;# licon.1
+    variable licon_space_um  0.17   ;# licon.2
+    variable encl_um         0.04   ;# licon.5a
+    variable encl_one_um     0.06   ;# licon.5c, on both sides across x or across y
+    variable cut_first_um    {n 0.06 p 0.21}   ;# diffusion bottom to a node contact's first licon
     variable grid_um         0.005  ;# manufacturing grid
 
     # Search
@@ -35,6 +40,9 @@ namespace eval knurl::place {
     variable track_weight    2.0
     variable track_free      2
     variable column_um       0.34   ;# li1 0.17 wide and 0.17 apart (li.1, li.3), the compact painter's columns
+
+    # Count
+    variable pairing_states  200000 ;# most ways to pair one node's fingers
 }
 
 # --- Fingers ------------------------------------------------------------------
@@ -87,6 +95,90 @@ proc knurl::place::end_um {} {
 proc knurl::place::contact_offset {l {column_um 0.0}} {
     variable contact_um
     return [expr {max($l / 2.0 + $contact_um, $column_um)}]
+}
+
+# Bottoms of a node contact's licons over a finger of width w, from the diffusion's
+# bottom: a second licon where it fits
+proc knurl::place::contact_cuts {side w} {
+    variable licon_um
+    variable licon_space_um
+    variable encl_um
+    variable cut_first_um
+    set first [dict get $cut_first_um $side]
+    set cuts [list $first]
+    set second [expr {$first + $licon_um + $licon_space_um}]
+    if {$second + $licon_um + $encl_um <= $w + 1e-9} { lappend cuts $second }
+    return $cuts
+}
+
+# Diffusion past a chain end's contact, along the row. licon.5c holds across y where
+# the contact's bottom and top both have 0.06, so 0.04 (licon.5a) is enough along x.
+proc knurl::place::end_encl_um {side w} {
+    variable licon_um
+    variable encl_um
+    variable encl_one_um
+    set cuts [contact_cuts $side $w]
+    set top [expr {$w - [lindex $cuts end] - $licon_um}]
+    return [expr {min([lindex $cuts 0], $top) >= $encl_one_um - 1e-9 ? $encl_um : $encl_one_um}]
+}
+
+# Gate edge to gate edge across a break, between chain ends of widths w_a and w_b,
+# or with one enclosure given for both
+proc knurl::place::break_gap_um {side w_a w_b {encl ""}} {
+    variable contact_um
+    variable licon_um
+    variable diff_space_um
+    set sum [expr {$encl eq "" ? [end_encl_um $side $w_a] + [end_encl_um $side $w_b] : 2 * $encl}]
+    return [expr {2 * ($contact_um + $licon_um / 2.0) + $sum + $diff_space_um}]
+}
+
+# Width that one row's chain ends add where their contacts need 0.06 along x. Such
+# an end stands first at a side of the cell, then one to each hidden break, whose
+# lone line leaves some room, then anywhere. Each odd node ends one chain, on its
+# finger of least enclosure; the fingers at the ends are taken at the least L.
+proc knurl::place::loose_ends_um {table side hidden exposed hiding_pad} {
+    variable encl_um
+    variable encl_one_um
+    variable pad_w_um
+    variable poly_space_um
+    set l_min $knurl::slice::l_min_um
+    set degree [degrees $table $side]
+    set part [parts $table $side]
+    set odd [odd_by_part $table $side]
+    set least [dict create]
+    set in_part [dict create]
+    foreach polarity [dict get $table polarity] w [dict get $table w] a [dict get $table a] b [dict get $table b] {
+        if {$polarity ne $side} continue
+        set encl [end_encl_um $side $w]
+        foreach net [list $a $b] {
+            if {![dict exists $least $net] || $encl < [dict get $least $net]} { dict set least $net $encl }
+            set home [dict get $part $net]
+            if {![dict exists $in_part $home] || $encl < [dict get $in_part $home]} { dict set in_part $home $encl }
+        }
+    }
+    set loose 0
+    dict for {net encl} $least {
+        if {[dict get $degree $net] % 2 && $encl > $encl_um + 1e-9} { incr loose }
+    }
+    dict for {home encl} $in_part {
+        if {[dict get $odd $home] == 0 && $encl > $encl_um + 1e-9} { incr loose 2 }
+    }
+
+    # Each slot's added width, in the order that they fill
+    set room [expr {2 * $poly_space_um + $hiding_pad + $pad_w_um - $l_min}]
+    set step [expr {$encl_one_um - $encl_um}]
+    set costs {}
+    for {set j 0} {$j <= 2} {incr j} {
+        lappend costs [expr {max(0.0, [break_gap_um $side 0 0 $encl_um] + $j * $step - $room)}]
+    }
+    set slots {0.0 0.0}
+    for {set k 0} {$k < $hidden} {incr k} {
+        lappend slots [expr {[lindex $costs 1] - [lindex $costs 0]}] [expr {[lindex $costs 2] - [lindex $costs 1]}]
+    }
+    for {set k 0} {$k < $exposed} {incr k} { lappend slots $step $step }
+    set um [expr {$hidden * [lindex $costs 0]}]
+    foreach more [lrange [lsort -real $slots] 0 $loose-1] { set um [expr {$um + $more}] }
+    return $um
 }
 
 # Least x between an lvt gate and an hvt pfet gate, edge to edge: lvtn.9 is measured
@@ -238,7 +330,6 @@ proc knurl::place::geometry {table columns inner {column_um 0.0}} {
     variable poly_space_um
     variable gap_plain_um
     variable gap_contact_um
-    variable gap_break_um
     variable gap_vt_um
     variable gap_vt_diff_um
     variable contact_um
@@ -276,7 +367,7 @@ proc knurl::place::geometry {table columns inner {column_um 0.0}} {
                 set contacted [expr {!$shared || $left ni $inner}]
                 set extra [expr {[lindex $reach $pid] + [lindex $reach $id] - 2 * $contact_um}]
                 if {!$shared} {
-                    set gap [expr {$gap_break_um + $extra}]
+                    set gap [expr {[break_gap_um $side [lindex $widths $pid] [lindex $widths $id]] + $extra}]
                     lappend nodes [list $pright $pcol 1 $side] [list $left $column -1 $side]
                 } elseif {$contacted} {
                     set gap [expr {$gap_contact_um + $extra}]
@@ -376,15 +467,166 @@ proc knurl::place::geometry {table columns inner {column_um 0.0}} {
     return [dict create x $x width [format %.2f $width] rows $rows contacts $contacts]
 }
 
+# --- Neighbours in a row ------------------------------------------------------
+
+# Least gate edge to gate edge across a node that two fingers of one row share. A
+# contact, a step in width and a step in threshold each set their own.
+proc knurl::place::shared_gap_um {vt_a w_a vt_b w_b contacted} {
+    variable gap_plain_um
+    variable gap_contact_um
+    variable gap_step_um
+    variable gap_vt_diff_um
+    variable lvtn_hvtp_um
+    set gap [expr {$contacted ? $gap_contact_um : $gap_plain_um}]
+    if {$w_a != $w_b} { set gap [expr {max($gap, $gap_step_um)}] }
+    if {$vt_a ne $vt_b} {
+        set far [expr {[lsort [list $vt_a $vt_b]] eq {hvt lvt}}]
+        set gap [expr {max($gap, $far ? $lvtn_hvtp_um : $gap_vt_diff_um)}]
+    }
+    return $gap
+}
+
+# Width that two neighbours of kind {vt l w pad} need past their pads and a poly space
+proc knurl::place::neighbour_um {kind_a kind_b contacted} {
+    variable poly_space_um
+    lassign $kind_a vt_a l_a w_a pad_a
+    lassign $kind_b vt_b l_b w_b pad_b
+    set gap [shared_gap_um $vt_a $w_a $vt_b $w_b $contacted]
+    set extra [expr {($l_a + $l_b) / 2.0 + $gap - ($pad_a + $pad_b) / 2.0 - $poly_space_um}]
+    return [expr {$extra < 1e-9 ? 0.0 : $extra}]
+}
+
+# Least width of pairing the fingers at one node into neighbours, `ends` of them
+# left to end chains there. `kinds` and `counts` are parallel lists.
+proc knurl::place::pairing_um {kinds counts ends contacted} {
+    variable pairing_states
+    set states [expr {$ends + 1}]
+    foreach count $counts { set states [expr {$states * ($count + 1)}] }
+    if {$states > $pairing_states} {
+        error "knurl::place: $states pairings of one node's fingers, more than $pairing_states"
+    }
+    set costs {}
+    foreach a $kinds {
+        set row {}
+        foreach b $kinds { lappend row [neighbour_um $a $b $contacted] }
+        lappend costs $row
+    }
+    set memo [dict create]
+    return [pair_rest $costs $counts $ends memo]
+}
+
+proc knurl::place::pair_rest {costs counts ends memo_name} {
+    upvar 1 $memo_name memo
+    set key [list $counts $ends]
+    if {[dict exists $memo $key]} { return [dict get $memo $key] }
+    set first -1
+    for {set k 0} {$k < [llength $counts]} {incr k} {
+        if {[lindex $counts $k] > 0} { set first $k; break }
+    }
+    if {$first < 0} {
+        set best [expr {$ends == 0 ? 0.0 : Inf}]
+    } else {
+        set rest $counts
+        lset rest $first [expr {[lindex $rest $first] - 1}]
+        set best Inf
+        if {$ends > 0} { set best [pair_rest $costs $rest [expr {$ends - 1}] memo] }
+        for {set k $first} {$k < [llength $rest]} {incr k} {
+            if {[lindex $rest $k] == 0} continue
+            set other $rest
+            lset other $k [expr {[lindex $other $k] - 1}]
+            set cost [expr {[lindex $costs $first $k] + [pair_rest $costs $other $ends memo]}]
+            if {$cost < $best} { set best $cost }
+        }
+    }
+    dict set memo $key $best
+    return $best
+}
+
+# Each node of one row with the kinds {vt l w pad} of the fingers that touch it. A
+# finger's pad is the widest that its line can have: its own L, or the longest
+# finger of its gate in the other row that may share its column.
+proc knurl::place::node_kinds {table side} {
+    variable pad_w_um
+    set polarity [dict get $table polarity]
+    set count [llength $polarity]
+    set nodes [dict create]
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $polarity $i] ne $side} continue
+        set line [lindex [dict get $table l] $i]
+        for {set j 0} {$j < $count} {incr j} {
+            if {[lindex $polarity $j] eq $side} continue
+            set ok [expr {$side eq "n" ? [pairable $table $i $j] : [pairable $table $j $i]}]
+            if {$ok} { set line [expr {max($line, [lindex [dict get $table l] $j])}] }
+        }
+        set kind [list [lindex [dict get $table vt] $i] [lindex [dict get $table l] $i] \
+                       [lindex [dict get $table w] $i] [expr {max($pad_w_um, $line)}]]
+        foreach net [list [lindex [dict get $table a] $i] [lindex [dict get $table b] $i]] {
+            dict lappend nodes $net $kind
+        }
+    }
+    return $nodes
+}
+
+# Width that one row's neighbours need past their pads, node by node: the fingers at
+# each node paired at least cost, an odd node leaving one to end a chain. Returns a
+# dict: nodes ({net um} of each node that costs), um (their sum), saving (each
+# node's cost less its cost with two more chain ends), part_ends (per part with no
+# odd node, the most that putting its chain's two ends at one node saves) and flank
+# (per odd node with a finger that is no lvt device, what ending the chain on such a
+# finger adds).
+proc knurl::place::neighbours {table side inner} {
+    set degree [degrees $table $side]
+    set part [parts $table $side]
+    set odd [odd_by_part $table $side]
+    set costs {}
+    set total 0.0
+    set saving {}
+    set part_ends [dict create]
+    set flank {}
+    dict for {net kinds} [node_kinds $table $side] {
+        set contacted [expr {$net ni $inner}]
+        set unique [lsort -unique $kinds]
+        set counts {}
+        foreach kind $unique { lappend counts [llength [lsearch -all -exact $kinds $kind]] }
+        set ends [expr {[dict get $degree $net] % 2}]
+        set cost [pairing_um $unique $counts $ends $contacted]
+        if {$cost > 0} { lappend costs [list $net [format %.3f $cost]] }
+        set total [expr {$total + $cost}]
+        if {[llength $kinds] >= $ends + 2} {
+            set more [expr {$cost - [pairing_um $unique $counts [expr {$ends + 2}] $contacted]}]
+            lappend saving $more
+            set home [dict get $part $net]
+            if {[dict get $odd $home] == 0} {
+                set best [expr {[dict exists $part_ends $home] ? [dict get $part_ends $home] : 0.0}]
+                dict set part_ends $home [expr {max($best, $more)}]
+            }
+        }
+        if {$ends == 1} {
+            set least Inf
+            for {set k 0} {$k < [llength $unique]} {incr k} {
+                if {[lindex $unique $k 0] eq "lvt"} continue
+                set rest $counts
+                lset rest $k [expr {[lindex $rest $k] - 1}]
+                set least [expr {min($least, [pairing_um $unique $rest 0 $contacted])}]
+            }
+            if {$least < Inf} { lappend flank [expr {$least - $cost}] }
+        }
+    }
+    return [dict create nodes $costs um $total saving [lsort -real -decreasing $saving] \
+        part_ends [dict values $part_ends] flank [lsort -real $flank]]
+}
+
 # --- Least width --------------------------------------------------------------
 
 # The least width of a cell, counted from its dict and the template before anything
-# is placed: gate lines, their pads and spaces, the cell's ends, diffusion breaks and
-# threshold windows. Returns a dict of the parts and the total in um and sites.
+# is placed: gate lines, their pads and spaces, the cell's ends, diffusion breaks,
+# threshold windows and what neighbours in a diffusion need past their pads. Each
+# part is a lower bound for the forms that the compact painter draws. Returns a dict
+# of the parts and the total in um and sites.
 proc knurl::place::least_width {sizing} {
     variable pad_w_um
     variable poly_space_um
-    variable gap_break_um
+    variable encl_um
     knurl::dict::validate $sizing "(dict given to knurl::place)"
     set end_um [end_um]
     set lvtn_hvtp_um [lvtn_hvtp_x_um]
@@ -406,6 +648,7 @@ proc knurl::place::least_width {sizing} {
     set plain_alone 0
     set lvt_n_lines 0
     set flanks 0
+    set empty_pad [dict create n 0.0 p 0.0]
     set net_lines [dict create]
     dict for {gate list} $by_net {
         set before [llength $lines]
@@ -431,6 +674,7 @@ proc knurl::place::least_width {sizing} {
             } else {
                 lappend lines $l
                 incr hvt_alone
+                dict set empty_pad n [expr {max([dict get $empty_pad n], $l)}]
             }
         }
         foreach l $n_svt { lappend n_all [list $l svt] }
@@ -441,7 +685,11 @@ proc knurl::place::least_width {sizing} {
             lassign [lindex $n_all $i] ln vt
             lappend lines [expr {max($lp eq "" ? 0.0 : $lp, $ln eq "" ? 0.0 : $ln)}]
             if {$vt eq "lvt"} { incr lvt_n_lines } else { incr flanks }
-            if {$ln eq ""} { incr plain_alone }
+            if {$ln eq ""} {
+                incr plain_alone
+                dict set empty_pad n [expr {max([dict get $empty_pad n], $lp)}]
+            }
+            if {$lp eq ""} { dict set empty_pad p [expr {max([dict get $empty_pad p], $ln)}] }
         }
         dict set net_lines $gate [expr {[llength $lines] - $before}]
     }
@@ -464,9 +712,14 @@ proc knurl::place::least_width {sizing} {
     # Breaks: chains of each row's graph less one. A break costs nothing beside a
     # line with no gate in that row, and the two rows may share a break. Two such
     # lines side by side leave one gap, so each hiding line stands alone between
-    # two chains; the n row's hide first beside lines without an hvt pfet.
+    # two chains; the n row's hide first beside lines without an hvt pfet. A break
+    # is counted between chain ends of 0.04 along x; ends that need 0.06 are added
+    # with the neighbours below.
     set breaks 0
     set rows {}
+    set spare [dict create]
+    set exposed [dict create]
+    set hidden [dict create]
     set hvt_hiding 0
     set plain_hiding 0
     foreach side {n p} {
@@ -475,35 +728,73 @@ proc knurl::place::least_width {sizing} {
         set chains [chains $table $side]
         set needed [expr {$chains - 1}]
         set breaks [expr {max($breaks, $needed - $empty)}]
+        dict set spare $side [expr {max(0, $empty - $needed)}]
+        dict set exposed $side [expr {max(0, $needed - $empty)}]
+        dict set hidden $side [expr {max(0, min($needed, $empty))}]
         lappend rows $side [list $chains $empty]
         if {$side eq "n"} {
             set plain_hiding [expr {min($plain_alone, max(0, $needed))}]
             set hvt_hiding [expr {min($hvt_alone, max(0, $needed - $plain_hiding))}]
         }
     }
-    set break_um [expr {$breaks * ($gap_break_um + $l_min - $pitch)}]
+    set break_um [expr {$breaks * ([break_gap_um n 0 0 $encl_um] + $l_min - $pitch)}]
 
     # Windows: the hvt lines stand together, flanked by lines with no lvt n gate or
     # by a side of the cell; a missing flank costs the spacing of lvtn.9. An hvt line
     # that hides a break stands alone between two chains of the n row, so its flanks
     # are the fingers that end those chains: a chain ends only at an odd net, once at
     # each, and the finger that ends it there must be no lvt nfet.
+    # Where a flank's chain end adds width at its node, a window may cost less.
+    set inner [inner_nets $sizing]
+    set neighbours [dict create n [neighbours $table n $inner] p [neighbours $table p $inner]]
+    set window_each [expr {max(0.0, $lvtn_hvtp_um + $l_min - $pitch)}]
     set windows 0
+    set flank_um 0.0
     if {$hvt_lines > 0 && $lvt_n_lines > 0} {
         if {$hvt_hiding > 0} {
-            set windows [expr {max(0, 2 * $hvt_hiding - [flank_ends $table n])}]
+            set windows [expr {2 * $hvt_hiding}]
+            foreach added [dict get $neighbours n flank] {
+                if {$windows == 0 || $added >= $window_each} break
+                set flank_um [expr {$flank_um + $added}]
+                incr windows -1
+            }
         } else {
             set windows [expr {max(0, 1 - $flanks)}]
         }
     }
-    set window_um [expr {$windows * max(0.0, $lvtn_hvtp_um + $l_min - $pitch)}]
+    set window_um [expr {$windows * $window_each}]
 
-    set total [expr {$pads + $ends + $break_um + $window_um}]
+    # Neighbours: each row's shared nodes need room for contacts and for steps in
+    # width and threshold. Two more chain ends at a node cost nothing beside a spare
+    # line with no gate in that row, and a part with no odd node puts its chain's
+    # ends where they save most. A chain end whose contact needs 0.06 along x widens
+    # its break. The rows may widen the same gaps, so the wider row's sum is what is
+    # counted.
+    set neighbour_um 0.0
+    set steps {}
+    foreach side {n p} {
+        set row [dict get $neighbours $side]
+        set um [dict get $row um]
+        foreach more [lrange [dict get $row saving] 0 [dict get $spare $side]-1] {
+            set um [expr {$um - $more}]
+        }
+        foreach more [dict get $row part_ends] { set um [expr {$um - $more}] }
+        if {$side eq "n"} { set um [expr {$um + $flank_um}] }
+        set um [expr {max(0.0, $um)}]
+        set loose [loose_ends_um $table $side [dict get $hidden $side] [dict get $exposed $side] \
+            [expr {max($pad_w_um, [dict get $empty_pad $side])}]]
+        set um [expr {$um + $loose}]
+        lappend steps $side [list [format %.3f $um] [dict get $row nodes]]
+        set neighbour_um [expr {max($neighbour_um, $um)}]
+    }
+
+    set total [expr {$pads + $ends + $break_um + $window_um + $neighbour_um}]
     set site $knurl::slice::site_w_um
     return [dict create lines $count by_net $net_lines long_um [format %.3f $long] rows $rows \
         hiding [list $plain_hiding $hvt_hiding] \
         pads_um [format %.3f $pads] ends_um [format %.3f $ends] \
         breaks $breaks breaks_um [format %.3f $break_um] windows $windows windows_um [format %.3f $window_um] \
+        neighbours $steps neighbours_um [format %.3f $neighbour_um] \
         total_um [format %.3f $total] sites [expr {int(ceil($total / $site - 1e-9))}]]
 }
 
@@ -540,7 +831,26 @@ proc knurl::place::lef_width {path} {
 # Chains that cover one row's fingers: per connected part of the row's graph (nets
 # joined by fingers), half its odd-degree nets, and at least one
 proc knurl::place::chains {table side} {
-    set degree [degrees $table $side]
+    set chains 0
+    dict for {part odd} [odd_by_part $table $side] {
+        incr chains [expr {max(1, $odd / 2)}]
+    }
+    return $chains
+}
+
+# Each connected part of one row's graph, named by one of its nets: its count of
+# odd-degree nets
+proc knurl::place::odd_by_part {table side} {
+    set odd [dict create]
+    set part [parts $table $side]
+    dict for {net d} [degrees $table $side] {
+        dict incr odd [dict get $part $net] [expr {$d % 2}]
+    }
+    return $odd
+}
+
+# Each net of one row's graph: the part that it belongs to
+proc knurl::place::parts {table side} {
     set parent [dict create]
     foreach polarity [dict get $table polarity] a [dict get $table a] b [dict get $table b] {
         if {$polarity ne $side} continue
@@ -549,19 +859,9 @@ proc knurl::place::chains {table side} {
         set rb [root $parent $b]
         if {$ra ne $rb} { dict set parent $ra $rb }
     }
-    set odd [dict create]
-    set parts [dict create]
-    dict for {net d} $degree {
-        set r [root $parent $net]
-        dict set parts $r 1
-        if {$d % 2} { dict incr odd $r }
-    }
-    set chains 0
-    foreach r [dict keys $parts] {
-        set o [expr {[dict exists $odd $r] ? [dict get $odd $r] : 0}]
-        incr chains [expr {max(1, $o / 2)}]
-    }
-    return $chains
+    set part [dict create]
+    foreach net [dict keys $parent] { dict set part $net [root $parent $net] }
+    return $part
 }
 
 # Each net's degree in one row's graph, its fingers as edges
@@ -573,19 +873,6 @@ proc knurl::place::degrees {table side} {
         dict incr degree $b
     }
     return $degree
-}
-
-# Odd nets of one row's graph at which a finger that is no lvt device may end a chain
-proc knurl::place::flank_ends {table side} {
-    set degree [degrees $table $side]
-    set ends {}
-    foreach polarity [dict get $table polarity] vt [dict get $table vt] a [dict get $table a] b [dict get $table b] {
-        if {$polarity ne $side || $vt eq "lvt"} continue
-        foreach net [list $a $b] {
-            if {[dict get $degree $net] % 2 && $net ni $ends} { lappend ends $net }
-        }
-    }
-    return [llength $ends]
 }
 
 # Pair two lists of lengths, longest with longest: {paired_lines rest_a rest_b}

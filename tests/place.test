@@ -131,9 +131,27 @@ test place-geometry-1 {an uncontacted inner node sits at the pad pitch 0.48, not
 test place-geometry-2 {the same node contacted: 0.15 + 0.28 = 0.43, still the pad pitch} -body {
     gaps $series {{0 -1} {1 -1}}
 } -result 0.480
-test place-geometry-3 {a break puts two gates 0.84 + 0.15 = 0.99 apart} -body {
+# A break's chain ends: 0.14 + 0.085 + the contact's enclosure along x to each
+# diffusion's end, and 0.27 between (difftap.3). An n contact has 0.06 below and
+# above, so 0.04 along x is enough (licon.5a, licon.5c); a p contact starts 0.21 up,
+# so it has 0.06 above only from W 0.44.
+test place-geometry-3 {a break between n chain ends puts two gates 0.80 + 0.15 = 0.95 apart} -body {
     gaps [list MA [fet nfet_01v8 Y A VGND] MB [fet nfet_01v8 Q B R]] {{0 -1} {1 -1}}
-} -result 0.990
+} -result 0.950
+test place-geometry-3b {between p chain ends of W 0.43 the break is 0.84 + 0.15 = 0.99; of W 0.44, 0.95; one of each, 0.97} -body {
+    set narrow [list MA [fet pfet_01v8 Y A VPWR 0.43] MB [fet pfet_01v8 Q B R 0.43]]
+    set wide [list MA [fet pfet_01v8 Y A VPWR 0.44] MB [fet pfet_01v8 Q B R 0.44]]
+    set mixed [list MA [fet pfet_01v8 Y A VPWR 0.43] MB [fet pfet_01v8 Q B R 0.44]]
+    list [gaps $narrow {{-1 0} {-1 1}}] [gaps $wide {{-1 0} {-1 1}}] [gaps $mixed {{-1 0} {-1 1}}]
+} -result {0.990 0.950 0.970}
+test place-end-1 {enclosure along x at a chain end: n W 0.42, 0.60 and 0.63 take 0.04; n W 0.62, with a second licon 0.05 below its top, and p W 0.43 take 0.06} -body {
+    list [knurl::place::end_encl_um n 0.42] [knurl::place::end_encl_um n 0.60] \
+         [knurl::place::end_encl_um n 0.63] [knurl::place::end_encl_um n 0.62] \
+         [knurl::place::end_encl_um p 0.43] [knurl::place::end_encl_um p 0.44]
+} -result {0.04 0.04 0.04 0.06 0.06 0.04}
+test place-end-2 {a second licon from W 0.61 of an n finger, and not at 0.60} -body {
+    list [knurl::place::contact_cuts n 0.60] [knurl::place::contact_cuts n 0.61]
+} -result {0.06 {0.06 0.4}}
 test place-geometry-4 {svt next to lvt on one diffusion: max(0.48, 0.415 + 0.15) = 0.565, both orders} -body {
     set devices [list MS [fet nfet_01v8 Y A VGND] ML [fet nfet_01v8_lvt Y B VGND]]
     list [gaps $devices {{0 -1} {1 -1}}] [gaps $devices {{1 -1} {0 -1}}]

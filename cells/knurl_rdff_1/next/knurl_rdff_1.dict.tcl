@@ -384,9 +384,12 @@ dict set devices ns_n {
 }
 
 # Metastability detector
-# det_ck_n is a long-L nfet_01v8 that limits the stack's current. A
+# det_ck_n is a long-L nfet that limits the stack's current. As an nfet_01v8, a
 # minimum-L stack latched a false ERROR at every falling s, and so did L 0.5 with
 # this keeper on the screening netlist; L 0.75 left ERROR at 0.27 of VDD at ss.
+# At L 1.0 it is an nfet_01v8_lvt like its neighbours cmp_ck_n and det_ps_n, so
+# that no threshold step (lvtn.3b) widens the diffusion at en and e1; the screening
+# netlist gave the same figures for both thresholds.
 # The data nfets have L 0.25, which their pads hold at no width, because at L 0.15
 # 0.5 fF more on e1 and e2 raised ERROR to 0.14 of VDD in on-time cycles at ss. The
 # stack's widths are held at 0.42: the group at 0.51 latched false errors.
@@ -401,7 +404,7 @@ dict set devices nsb_n {
     d nsb  g ns  s VGND  b VNB
 }
 dict set devices det_ck_n {
-    type nfet_01v8  role detector  w 0.42  l 1.0  nf 1
+    type nfet_01v8_lvt  role detector  w 0.42  l 1.0  nf 1
     bounds {w {0.42 0.42}}  group det
     d en  g ckp  s e1  b VNB
 }
