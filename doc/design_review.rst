@@ -244,8 +244,9 @@ LU.2 and LU.3 as a tapless row cell. Its findings are listed below.
      - ``bin/knurl width`` (``knurl::place::least_width``, ``tests/width.test`` against
        hand counts) gave 27.09 um (59 sites) after the template's side keep-out was
        measured (finding 17), and gives 27.40 um (60 sites) since the count charges the
-       flanks of hvt lines that hide breaks (case H12). The relief the fix names does not
-       fit the template. The dict adopted for headroom counts 24.28 um (53 sites).
+       flanks of hvt lines that hide breaks (case H12), and 27.60 um (60 sites) since it
+       charges neighbours in a diffusion (section 8). The relief the fix names does not
+       fit the template. The dict adopted for headroom counts 24.34 um (53 sites).
      - open, ``plan:painter:width_bar``
 
 Found after the second round, by the count of finding 16:
@@ -549,8 +550,8 @@ builds, so they stay open until then.
      - high
      - Targets on the family: at most 53 sites for drive 1 and 54 with drive 2's driver.
      - ``bin/knurl count`` of ``cells/knurl_rdff_1/next/knurl_rdff_1.dict.tcl`` gives
-       24.28 um (53 sites), and with ``tests/cases/width/next_drive2.patch`` 24.76 um (54
-       sites), in ``tests/cli.test``.
+       24.34 um (53 sites), and with ``tests/cases/width/next_drive2.patch`` 24.82 um (54
+       sites), in ``tests/cli.test``, by the count of section 8.
      - closed for the count; the layout is ``plan:painter:width_bar``
    * - 31
      - A bare-CDL screen passes a trim that a compact layout fails. On the CDL the
@@ -728,7 +729,8 @@ cases follow.
        counts 27.40 um (60 sites, one over the bar) and the dict with the hvt keeper
        25.11 um (55 sites). The keeper's pfets became pfet_01v8, which hide breaks with
        no flank, and shf_n and shf_ck_n went back to nfet_01v8_lvt, leaving shf_r_n as
-       the chain end at fn: 24.28 um (53 sites) and 24.76 um (54 sites) with drive 2.
+       the chain end at fn: 24.28 um (53 sites) and 24.76 um (54 sites) with drive 2 by
+       that rule, and 24.34 um and 24.82 um by the count of section 8.
      - ``tests/width.test``: width-20 (the adopted dict, four flanks, no window), width-21
        (one flank short, one window, 54 sites), width-22 (the hvt keeper, 8 windows),
        width-24 to width-27 (inverter cells by hand: four, three, two, one and no
@@ -830,11 +832,13 @@ repository. Its cases follow.
        three-finger case placed 0.135 and 0.195 um wider. The adopted dict is then at
        least 24.61 um (54 sites), and 25.09 um (55 sites) with drive 2.
      - medium
-     - Not fixed in this round. The count must charge the threshold changes that the row
-       graph forces at even nets, or det_ck_n and its neighbours must share a threshold;
-       either changes the adopted dict's count, which stays open.
-     - Nothing yet.
-     - open, ``plan:count:threshold_steps``
+     - Both. The count pairs the fingers at each node at the least cost, with steps in
+       threshold, in width and over contacts (section 8), and det_ck_n is an
+       nfet_01v8_lvt, so that no step stands at en or e1. The adopted dict counts
+       24.34 um (53 sites) and 24.82 um (54 sites) with drive 2.
+     - ``tests/width.test`` (width-20, width-21, width-25, width-26, width-28 to
+       width-37); ``tests/cli.test`` (cli-1 to cli-3, cli-9, cli-10).
+     - closed
    * - H21
      - ff, sf and fs are not screened. At sf the committed-keeper and adopted dicts gave
        the same bands to 1 mV (margins 73 and 65 mV), the keeper at 0.865 54 mV and the
@@ -857,3 +861,174 @@ repository. Its cases follow.
      - It says 60.
      - The dict.
      - closed
+
+8. Neighbours in a diffusion, chain ends at breaks and the detector's threshold
+===============================================================================
+
+To close case H20 the count gained a rule for neighbours that share a node, and in
+finding its parts the project probed the count against the placer's geometry. The
+cases N1 to N6 come from those probes and from the runs that followed. One reviewer
+who had not worked on the change then read it (commit 20c1aed), comparing the count
+with the geometry of every column order of small cells and of 1800 random ones,
+running Magic's full rules on the painter's shapes, model sweeps and two screens. The
+reviewer's cases take the prefix R5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 27 26 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - N1
+     - A break hidden by one line cost 0.03 um in the painter's geometry, which the
+       count took as free. With 0.06 um of diffusion past each chain end's contact,
+       two n gates across a break need 0.84 + 0.15 = 0.99 um against the 0.96 um of
+       two pad pitches, so the next dict's seven hidden breaks would add 0.21 um.
+     - high
+     - A chain end at a break is drawn with 0.04 um past its contact along x where the
+       contact has 0.06 um above and below (licon.5a, licon.5c), which every n contact
+       has and a p contact from W 0.44 um. The count charges the ends that still need
+       0.06 um (``knurl::place::loose_ends_um``).
+     - ``tests/place.test`` (place-geometry-3, place-geometry-3b, place-end-1,
+       place-end-2); ``tests/width.test`` (width-3, width-33, width-35); the case cell
+       ``knurl_forms`` through signoff's drawn checks as given and at both bounds.
+     - closed
+   * - N2
+     - The count charged no step in width and no contact beside a long gate. At en the
+       next dict's det_ck_n (L 1.0, W 0.42) beside cmp_ck_n (W 0.51) needs 0.055 um
+       past the pads, and a contacted node beside an L 1.0 gate 0.01 um.
+     - medium
+     - ``knurl::place::neighbours`` charges each shared node's least pairing, with
+       0.28 um over a contact, 0.325 um for a step in width and 0.415 um for a step
+       in threshold.
+     - ``tests/width.test`` (width-7, width-28 to width-31).
+     - closed
+   * - N3
+     - An hvt pfet wider than 0.67 um fails hvtp.2 against the kit's cells in the row
+       above, whose hvtp reaches their edge. The case cell's hvt pfet at its first
+       upper bound, 0.865 um, failed signoff's abutment; bisected, W 0.67 passed and
+       0.68 failed (runs of 2026-12-21 on a copy of the tree). The committed dict's
+       hvt pfets reach 0.865 um, and the bounds run judges that cell by drc and lvs
+       only.
+     - medium
+     - The next dict's and the case cell's hvt pfets stop at W 0.67. The committed
+       dict's bounds stay, since its skew fault gives ns_p W 0.865.
+     - The case cell's largest sizing through signoff's abutment in
+       ``tests/paint_bounds.tcl``.
+     - open for the committed dict, ``plan:bounds:hvt_abutment``
+   * - N4
+     - The keeper-removed fault of the committed dict stopped routing once chain ends
+       took 0.04 um, in all three of the router's tries, so signoff's faults check
+       would have found no catch.
+     - high
+     - Its column file also moves err_n's column one place left, which routed on the
+       first try (76 s).
+     - signoff's faults check in CI.
+     - open as a hazard, ``plan:fault:fragile_builds``
+   * - N5
+     - The committed dict at every device's largest bounds no longer routes.
+     - medium
+     - None in this round. Today's router is the one that the next layout replaces.
+     - ``tests/paint_bounds.tcl``, as a listed miss.
+     - open, ``plan:bounds:knurl_rdff_1:max``
+   * - N6
+     - The next dict's keeper-removed fault no longer applied to that dict, since the
+       third review had stopped the keeper's bound at 0.5 um, and its skew fault gave
+       ns_p a W above the new hvt bound.
+     - medium
+     - Both re-derived from the dict as it stands. ns_p's exchanged fingers are 0.67 um,
+       the top of its bounds.
+     - ``bin/knurl screen`` of each: margins of -1800 mV at tt and -1600 mV at ss,
+       keeper_cycles 0 at ss, shadow_captured 0 at tt and ss.
+     - open with the next layout, ``plan:faults:next_dict``
+   * - R5-1
+     - Breaks and windows are added in full beside the larger row's neighbours, though
+       they can widen the same gap. A cell with an exposed n break under an lvt pfet
+       of L 0.35 beside an hvt one counts 2.550 um (6 sites) where a column order
+       draws 2.220 um (5 sites).
+     - medium
+     - None now. The count errs towards more width there, which keeps headroom; the
+       next dict has no exposed break, and its p row's neighbours are below its n
+       row's.
+     - Nothing yet.
+     - open, ``plan:count:shared_gaps``
+   * - R5-2
+     - An exposed break is charged 0.47 um beside a long pad that already spans part
+       of it (2.730 um counted against 2.365 um drawn).
+     - medium
+     - As R5-1.
+     - Nothing yet.
+     - open, ``plan:count:shared_gaps``
+   * - R5-3
+     - Chain ends that need 0.06 um were charged even beside a break that a spare line
+       widens. At its smallest bounds the next dict counted 24.47 um (54 sites).
+     - medium
+     - Spare lines left over from the steps widen breaks first, and their chain ends
+       cost nothing. The next dict counts 24.35 um (53 sites) at its smallest bounds.
+     - ``tests/width.test`` (width-35).
+     - closed
+   * - R5-4
+     - The count stopped with an error on legal sizings: with the nfets at VGND spread
+       over their W bounds, one node had 2,239,488 pairings against a limit of
+       200,000.
+     - medium
+     - Kinds of finger whose costs against every kind at the node agree pair as one
+       class (``knurl::place::node_classes``).
+     - ``tests/width.test`` (width-37, and width-34 for the limit).
+     - closed
+   * - R5-5
+     - The committed cell was repainted from 38.64 to 38.18 um without its records, and
+       its locked rows and faults had not run on the new layout.
+     - medium
+     - The reports, README and pending name the new width. The locked rows and faults
+       run on it in CI.
+     - ``.ci/run`` on a clean clone.
+     - closed with the CI run
+   * - R5-6
+     - det_ck_n as lvt carries about 14% more current, and en dips lower in running
+       cycles at ss at every screened sizing (0.526 against 0.575 of VDD at the own
+       sizes). At one in-bounds mix en came within about 38 mV of ERROR's trip point
+       (0.472 of VDD against 0.717 V) and on-time ERROR was 0.029. No locked row reads
+       the dip. L 1.0 sits at a model bin edge, where the lvt current rises slightly
+       with L.
+     - medium
+     - The dict's comment says so. A check of the dip against ERROR's trip point, at
+       ss and at ff and -40 C, is not written.
+     - The reviewer's screens ``rv5_dip`` and ``rv5_dipsvt``.
+     - open, ``plan:check:en_run_margin``
+   * - R5-7
+     - A step between an svt and an hvt pfet in one diffusion is drawn and counted at
+       0.415 um, where Magic's rules need 0.36 um (hvtp.4); lvtn.3b applies only to
+       lvt.
+     - low
+     - None now. Both the count and the painter keep the larger figure, which the
+       KLayout deck has not been run against at 0.36 um.
+     - Nothing yet.
+     - open, a saving for the next layout
+   * - R5-8
+     - A p chain end needs 0.06 um at W 0.42 to 0.43 and 0.76 to 0.77 and 0.04 um at
+       the other widths of its bounds, so the largest W is not the widest form.
+     - low
+     - None now. Finding 27's routes against each device's largest shapes must take
+       the widest chain end over the bounds.
+     - Nothing yet.
+     - open with finding 27, ``plan:painter:width_bar``
+   * - R5-9
+     - The width study, README and pending were stale for the commit under review.
+     - low
+     - Updated in the follow-up commit.
+     - ``reports/width.md``, README, ``signoff/pending``.
+     - closed
+   * - R5-10
+     - Over-counts from the neighbour part alone, with gates of L 0.25 to 1.0 beside an
+       lvt or hvt step, up to 0.215 um (4.040 um counted against 3.825 um drawn).
+     - medium
+     - A step dearer than an exposed break is now counted as the break (0.47 um), which
+       is the case of lvt beside hvt. Whether other over-counts remain was not
+       checked again.
+     - ``tests/width.test`` (width-36).
+     - open, ``plan:count:shared_gaps``

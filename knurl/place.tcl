@@ -133,10 +133,11 @@ proc knurl::place::break_gap_um {side w_a w_b {encl ""}} {
 }
 
 # Width that one row's chain ends add where their contacts need 0.06 along x. Such
-# an end stands first at a side of the cell, then one to each hidden break, whose
-# lone line leaves some room, then anywhere. Each odd node ends one chain, on its
-# finger of least enclosure; the fingers at the ends are taken at the least L.
-proc knurl::place::loose_ends_um {table side hidden exposed hiding_pad} {
+# an end stands first at a side of the cell or beside one of `doubled` breaks that
+# a spare line widens, then one to each hidden break, whose lone line leaves some
+# room, then anywhere. Each odd node ends one chain, on its finger of least
+# enclosure; the fingers at the ends are taken at the least L.
+proc knurl::place::loose_ends_um {table side hidden exposed hiding_pad {doubled 0}} {
     variable encl_um
     variable encl_one_um
     variable pad_w_um
@@ -171,12 +172,13 @@ proc knurl::place::loose_ends_um {table side hidden exposed hiding_pad} {
     for {set j 0} {$j <= 2} {incr j} {
         lappend costs [expr {max(0.0, [break_gap_um $side 0 0 $encl_um] + $j * $step - $room)}]
     }
-    set slots {0.0 0.0}
-    for {set k 0} {$k < $hidden} {incr k} {
+    set doubled [expr {min($doubled, $hidden)}]
+    set slots [lrepeat [expr {2 + 2 * $doubled}] 0.0]
+    for {set k $doubled} {$k < $hidden} {incr k} {
         lappend slots [expr {[lindex $costs 1] - [lindex $costs 0]}] [expr {[lindex $costs 2] - [lindex $costs 1]}]
     }
     for {set k 0} {$k < $exposed} {incr k} { lappend slots $step $step }
-    set um [expr {$hidden * [lindex $costs 0]}]
+    set um [expr {($hidden - $doubled) * [lindex $costs 0]}]
     foreach more [lrange [lsort -real $slots] 0 $loose-1] { set um [expr {$um + $more}] }
     return $um
 }
@@ -496,20 +498,47 @@ proc knurl::place::neighbour_um {kind_a kind_b contacted} {
     return [expr {$extra < 1e-9 ? 0.0 : $extra}]
 }
 
+# The fingers at one node as classes that pair alike: kinds {vt l w pad} with the
+# same cost against every kind at the node, lvt or not alike. Returns {classes
+# counts costs}: each class's first kind, its count of fingers, and the costs
+# between classes.
+proc knurl::place::node_classes {kinds contacted} {
+    set unique [lsort -unique $kinds]
+    set keys [dict create]
+    set classes {}
+    set counts {}
+    foreach a $unique {
+        set row {}
+        foreach b $unique { lappend row [format %.6f [neighbour_um $a $b $contacted]] }
+        set key [list [expr {[lindex $a 0] eq "lvt"}] $row]
+        set count [llength [lsearch -all -exact $kinds $a]]
+        if {[dict exists $keys $key]} {
+            set index [dict get $keys $key]
+            lset counts $index [expr {[lindex $counts $index] + $count}]
+        } else {
+            dict set keys $key [llength $classes]
+            lappend classes $a
+            lappend counts $count
+        }
+    }
+    set costs {}
+    foreach a $classes {
+        set row {}
+        foreach b $classes { lappend row [neighbour_um $a $b $contacted] }
+        lappend costs $row
+    }
+    return [list $classes $counts $costs]
+}
+
 # Least width of pairing the fingers at one node into neighbours, `ends` of them
-# left to end chains there. `kinds` and `counts` are parallel lists.
-proc knurl::place::pairing_um {kinds counts ends contacted} {
+# left to end chains there. `counts` holds the fingers of each class, and `costs`
+# the width that two neighbours of those classes need.
+proc knurl::place::pairing_um {costs counts ends} {
     variable pairing_states
     set states [expr {$ends + 1}]
     foreach count $counts { set states [expr {$states * ($count + 1)}] }
     if {$states > $pairing_states} {
         error "knurl::place: $states pairings of one node's fingers, more than $pairing_states"
-    }
-    set costs {}
-    foreach a $kinds {
-        set row {}
-        foreach b $kinds { lappend row [neighbour_um $a $b $contacted] }
-        lappend costs $row
     }
     set memo [dict create]
     return [pair_rest $costs $counts $ends memo]
@@ -585,15 +614,13 @@ proc knurl::place::neighbours {table side inner} {
     set flank {}
     dict for {net kinds} [node_kinds $table $side] {
         set contacted [expr {$net ni $inner}]
-        set unique [lsort -unique $kinds]
-        set counts {}
-        foreach kind $unique { lappend counts [llength [lsearch -all -exact $kinds $kind]] }
+        lassign [node_classes $kinds $contacted] classes counts pair_costs
         set ends [expr {[dict get $degree $net] % 2}]
-        set cost [pairing_um $unique $counts $ends $contacted]
+        set cost [pairing_um $pair_costs $counts $ends]
         if {$cost > 0} { lappend costs [list $net [format %.3f $cost]] }
         set total [expr {$total + $cost}]
         if {[llength $kinds] >= $ends + 2} {
-            set more [expr {$cost - [pairing_um $unique $counts [expr {$ends + 2}] $contacted]}]
+            set more [expr {$cost - [pairing_um $pair_costs $counts [expr {$ends + 2}]]}]
             lappend saving $more
             set home [dict get $part $net]
             if {[dict get $odd $home] == 0} {
@@ -603,11 +630,11 @@ proc knurl::place::neighbours {table side inner} {
         }
         if {$ends == 1} {
             set least Inf
-            for {set k 0} {$k < [llength $unique]} {incr k} {
-                if {[lindex $unique $k 0] eq "lvt"} continue
+            for {set k 0} {$k < [llength $classes]} {incr k} {
+                if {[lindex $classes $k 0] eq "lvt"} continue
                 set rest $counts
                 lset rest $k [expr {[lindex $rest $k] - 1}]
-                set least [expr {min($least, [pairing_um $unique $rest 0 $contacted])}]
+                set least [expr {min($least, [pairing_um $pair_costs $rest 0])}]
             }
             if {$least < Inf} { lappend flank [expr {$least - $cost}] }
         }
@@ -620,9 +647,11 @@ proc knurl::place::neighbours {table side inner} {
 
 # The least width of a cell, counted from its dict and the template before anything
 # is placed: gate lines, their pads and spaces, the cell's ends, diffusion breaks,
-# threshold windows and what neighbours in a diffusion need past their pads. Each
-# part is a lower bound for the forms that the compact painter draws. Returns a dict
-# of the parts and the total in um and sites.
+# threshold windows and what neighbours in a diffusion need past their pads, each
+# for the forms that the compact painter draws. Breaks, windows and the larger row's
+# neighbours are added as if each widened a gap of its own, so where two of them
+# could share a gap the count is above the least placement. Returns a dict of the
+# parts and the total in um and sites.
 proc knurl::place::least_width {sizing} {
     variable pad_w_um
     variable poly_space_um
@@ -766,25 +795,35 @@ proc knurl::place::least_width {sizing} {
 
     # Neighbours: each row's shared nodes need room for contacts and for steps in
     # width and threshold. Two more chain ends at a node cost nothing beside a spare
-    # line with no gate in that row, and a part with no odd node puts its chain's
-    # ends where they save most. A chain end whose contact needs 0.06 along x widens
-    # its break. The rows may widen the same gaps, so the wider row's sum is what is
-    # counted.
+    # line with no gate in that row, and an exposed break where that is cheaper; a
+    # part with no odd node puts its chain's ends where they save most. A chain end
+    # whose contact needs 0.06 along x widens its break, unless a spare line left
+    # over widens the break too. The rows may widen the same gaps, so the wider
+    # row's sum is what is counted.
+    set break_each [expr {[break_gap_um n 0 0 $encl_um] + $l_min - $pitch}]
     set neighbour_um 0.0
     set steps {}
     foreach side {n p} {
         set row [dict get $neighbours $side]
-        set um [dict get $row um]
-        foreach more [lrange [dict get $row saving] 0 [dict get $spare $side]-1] {
-            set um [expr {$um - $more}]
+        set saved 0.0
+        set left [dict get $spare $side]
+        foreach more [dict get $row saving] {
+            if {$more <= 0} break
+            if {$left > 0} {
+                set saved [expr {$saved + $more}]
+                incr left -1
+            } elseif {$more > $break_each} {
+                set saved [expr {$saved + $more - $break_each}]
+            }
         }
-        foreach more [dict get $row part_ends] { set um [expr {$um - $more}] }
-        if {$side eq "n"} { set um [expr {$um + $flank_um}] }
-        set um [expr {max(0.0, $um)}]
+        foreach more [dict get $row part_ends] { set saved [expr {$saved + $more}] }
+        set flank [expr {$side eq "n" ? $flank_um : 0.0}]
+        set um [expr {max(0.0, [dict get $row um] - $saved + $flank)}]
         set loose [loose_ends_um $table $side [dict get $hidden $side] [dict get $exposed $side] \
-            [expr {max($pad_w_um, [dict get $empty_pad $side])}]]
+            [expr {max($pad_w_um, [dict get $empty_pad $side])}] $left]
         set um [expr {$um + $loose}]
-        lappend steps $side [list [format %.3f $um] [dict get $row nodes]]
+        lappend steps $side [dict create um [format %.3f $um] nodes [dict get $row nodes] \
+            saved [format %.3f $saved] flank [format %.3f $flank] loose [format %.3f $loose]]
         set neighbour_um [expr {max($neighbour_um, $um)}]
     }
 

@@ -21,6 +21,35 @@ test bounds-2 {a seed draw lies inside the bounds and repeats} -body {
     list [expr {$a >= 0.42 && $a <= 0.86}] [expr {$a == $b}]
 } -result {1 1}
 
+test bounds-3 {a case cell runs as given and at both bounds} -body {
+    set c [case_cell_cases $inv]
+    list [dict keys $c] [dict get $c own devices MN w] [dict get $c min devices MN w] \
+         [dict get $c max devices MN w]
+} -result {{own min max} 0.50 0.42 0.51}
+
+# A worker of a case cell takes the column order from the case's folder, and the
+# project's drc and lvs rows of its cell and the routed row under the run's name
+test bounds-4 {a case cell's worker folder: its column order, its pending rows} -body {
+    set root [makeDirectory workroot]
+    foreach sub {bin knurl config signoff} { file mkdir [file join $root $sub] }
+    close [open [file join $root signoff knurl.limits.toml] w]
+    set f [open [file join $root signoff pending] w]
+    puts $f "knurl:drc:c/LU.2  wide"
+    puts $f "knurl:drc:other/LU.2  not this cell"
+    puts $f "knurl:routed  no block"
+    puts $f "plan:cell:x  not built"
+    close $f
+    set source [makeDirectory casecell]
+    set f [open [file join $source c.columns.tcl] w]
+    puts $f "set columns {{0 1}}"
+    close $f
+    set dir [worker_folder $root c max $inv $source]
+    set f [open [file join $dir signoff pending]]
+    set rows [split [string trim [read $f]] \n]
+    close $f
+    list [file exists [file join $dir cells c c.columns.tcl]] $rows
+} -result {1 {{c-max:drc:c/LU.2  wide} {c-max:routed  no block}}}
+
 # --- Signoff verdict ----------------------------------------------------------
 
 # Signoff's output: a check line, then the last line

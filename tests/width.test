@@ -359,4 +359,54 @@ test width-34 {a node with more ways to pair than the count allows fails} -body 
     list $code $message
 } -result {1 {knurl::place: 12 pairings of one node's fingers, more than 10}}
 
+# A spare line with no p gate lets a break stand beside two lines, with room for
+# chain ends of 0.06 along x: four p inverters of W 0.42 and two n lines, 6 x 0.27 +
+# 5 x 0.21 + 0.72 = 3.39 um, against 3.42 with the ends charged.
+test width-35 {a spare line widens a break, so its chain ends cost nothing} -body {
+    set sizing [dict create cell pinv drive 1 devices [dict create]]
+    for {set k 1} {$k <= 4} {incr k} {
+        dict set sizing devices P$k [device pfet_01v8 main o$k g$k VPWR VPB]
+    }
+    dict set sizing devices N1 [device nfet_01v8_lvt main o1 h1 VGND VNB]
+    dict set sizing devices N2 [device nfet_01v8_lvt main o2 h2 VGND VNB]
+    dict set sizing ports {o1 g1 o2 g2 o3 g3 o4 g4 h1 h2 VPWR VGND VPB VNB}
+    neighbours_of $sizing
+} -result {0.000 3.390 8}
+
+# An hvt pfet beside an lvt pfet of L 0.35 over Q needs 0.74 (lvtn.9): (a + 0.35) / 2
+# + 0.74 - (0.27 + 0.35) / 2 - 0.21 past the pads, 0.47 at a = L 0.15 and 0.52 at
+# 0.25. With no spare line an exposed break, 0.47, is cheaper than the second.
+# Lines A and B: 0.27 + 0.35 + 0.21 = 0.83, ends 0.84 - 0.06 (or 0.01) = 0.78 (0.83).
+proc hvt_beside_lvt {l} {
+    set sizing [dict create cell step drive 1 ports {A B Q Y VPWR VGND VPB VNB} devices [dict create \
+        P1 [device pfet_01v8_hvt detector Q A VPWR VPB] \
+        P2 [device pfet_01v8_lvt detector Y B Q VPB] \
+        N1 [device nfet_01v8 detector Y A VGND VNB] \
+        N2 [device nfet_01v8 detector Y B VGND VNB]]]
+    dict set sizing devices P1 l $l
+    dict set sizing devices P2 l 0.35
+    return [neighbours_of $sizing]
+}
+test width-36 {a step dearer than an exposed break is counted as the break} -body {
+    list [hvt_beside_lvt 0.15] [hvt_beside_lvt 0.25]
+} -result {{0.470 2.080 5} {0.470 2.130 5}}
+
+# The next dict with the nfets at VGND spread over W 0.42 to 0.51: 24 kinds at one
+# node pair as a few classes, and the count is as at its own sizes.
+test width-37 {a node of many finger widths is counted} -body {
+    set spread $next
+    set widths {0.42 0.43 0.44 0.45 0.46 0.47 0.48 0.49 0.50 0.51}
+    set k 0
+    foreach name [knurl::dict::devices $next] {
+        set device [knurl::dict::device $next $name]
+        if {[knurl::dict::polarity [dict get $device type]] ne "n"} continue
+        if {"VGND" ni [list [dict get $device d] [dict get $device s]]} continue
+        lassign [dict get $device bounds w] low high
+        if {$low == $high} continue
+        dict set spread devices $name w [lindex $widths [expr {$k % 10}]]
+        incr k
+    }
+    list $k [dict get [knurl::place::least_width $spread] total_um]
+} -result {24 24.335}
+
 cleanupTests

@@ -371,10 +371,12 @@ dict set devices ps_n {
 
 # n-skewed inverter
 # L is 0.25 because the kit's ss model refuses pfet_01v8_hvt of W 0.42 at L
-# 0.5 and 0.6.
+# 0.5 and 0.6. Every pfet_01v8_hvt stops at W 0.67: from 0.68 its hvtp comes within
+# 0.38 um of the hvtp that the kit's cells in the row above draw to their edge
+# (hvtp.2, the case cell knurl_forms).
 dict set devices ns_p {
     type pfet_01v8_hvt  role detector  w 0.42  l 0.25  nf 1
-    bounds {w {0.42 0.865}}  group nskew
+    bounds {w {0.42 0.67}}  group nskew
     d ns  g s  s VPWR  b VPB
 }
 dict set devices ns_n {
@@ -388,14 +390,15 @@ dict set devices ns_n {
 # minimum-L stack latched a false ERROR at every falling s, and so did L 0.5 with
 # this keeper on the screening netlist; L 0.75 left ERROR at 0.27 of VDD at ss.
 # At L 1.0 it is an nfet_01v8_lvt like its neighbours cmp_ck_n and det_ps_n, so
-# that no threshold step (lvtn.3b) widens the diffusion at en and e1; the screening
-# netlist gave the same figures for both thresholds.
+# that no threshold step (lvtn.3b) widens the diffusion at en and e1. It carries
+# about 14% more current than the nfet_01v8, so en dips lower in running cycles at
+# ss; every locked row is still met on the screening netlist.
 # The data nfets have L 0.25, which their pads hold at no width, because at L 0.15
 # 0.5 fF more on e1 and e2 raised ERROR to 0.14 of VDD in on-time cycles at ss. The
 # stack's widths are held at 0.42: the group at 0.51 latched false errors.
 dict set devices nsb_p {
     type pfet_01v8_hvt  role detector  w 0.42  l 0.15  nf 1
-    bounds {w {0.42 0.865}}  group det
+    bounds {w {0.42 0.67}}  group det
     d nsb  g ns  s VPWR  b VPB
 }
 dict set devices nsb_n {
@@ -458,7 +461,7 @@ dict set devices pre_p {
 }
 dict set devices err_p {
     type pfet_01v8_hvt  role detector  w 0.64  l 0.15  nf 1
-    bounds {w {0.42 0.865}}  group errdrv
+    bounds {w {0.42 0.67}}  group errdrv
     d ERROR  g en  s VPWR  b VPB
 }
 dict set devices err_n {

@@ -12,7 +12,7 @@ The library holds one cell so far.
 
 | cell | function | pins | state |
 |---|---|---|---|
-| knurl_rdff_1 | Razor flip-flop, drive 1 | D CLK RESTORE PRE_N Q ERROR VPWR VGND VPB VNB | compact layout, 38.64 um (84 sites), LVS-clean, DRC-clean but for LU.2 and LU.3; passes every locked row at tt and ss after extraction, and its three circuit faults are caught; timing and energy beside the kit's dfxtp_1 in `reports/compare.md`; its next dict, `cells/knurl_rdff_1/next/`, counts 53 sites (54 with drive 2's Q driver) by a count that leaves out lvtn.3 steps, and is not drawn yet (`reports/width.md`); open items in `signoff/pending` |
+| knurl_rdff_1 | Razor flip-flop, drive 1 | D CLK RESTORE PRE_N Q ERROR VPWR VGND VPB VNB | compact layout, 38.18 um (83 sites), LVS-clean, DRC-clean but for LU.2 and LU.3; passes every locked row at tt and ss after extraction, and its three circuit faults are caught; timing and energy beside the kit's dfxtp_1 in `reports/compare.md`; its next dict, `cells/knurl_rdff_1/next/`, counts 53 sites (54 with drive 2's Q driver), with every form that the count credits drawn in the case cell `knurl_forms`, and is not drawn yet (`reports/width.md`); open items in `signoff/pending` |
 
 ## 2. Commands
 
@@ -50,7 +50,7 @@ level, while designing:
 |---|---|---|
 | unit tests | the tcltest suites, `tests/all.tcl` | `N passed, N failed` |
 | paint | every cell's `.mag`; no committed view is rewritten | |
-| paint across the bounds | `tests/paint_bounds.tcl`: each cell at all-minimum, all-maximum and four fixed-seed sizings, each in a worker folder of its own, through `signoff run --only drc,lvs` | `paint_bounds: N passed, N missed, N failed` |
+| paint across the bounds | `tests/paint_bounds.tcl`: each cell at all-minimum, all-maximum and four fixed-seed sizings through `signoff run --only drc,lvs`, and each case cell of `tests/cases/cells` as given and at both bounds through `signoff run --only drawn`, each in a worker folder of its own | `paint_bounds: N passed, N missed, N failed` |
 | sign-off | `signoff run signoff/knurl.toml` on the committed views | the verdict |
 | open list | prints `signoff/pending` | |
 
@@ -98,4 +98,4 @@ The files are arranged as follows.
 | `signoff/` | `knurl.toml`, `knurl.limits.toml` (locked copy), `pending` |
 | `doc/design_review.rst` | the design review's findings and what covers each |
 | `reports/` | short reports: `layout.md`, `behaviour.md`, `compare.md`, `width.md` |
-| `tests/` | tcltest suites, `all.tcl`, `paint_bounds.tcl`; `cases/` holds their inputs (`cases/width/`, the width study's candidate patches); `faults/` the fault patches, with `faults/next/` for the next dict |
+| `tests/` | tcltest suites, `all.tcl`, `paint_bounds.tcl`; `cases/` holds their inputs (`cases/width/`, the width study's candidate patches; `cases/cells/`, case cells of the painter's forms); `faults/` the fault patches, with `faults/next/` for the next dict |

@@ -5,7 +5,9 @@ in each direction, from just after the rising edge to the falling edge), a resto
 generator that raises RESTORE only after ERROR's 90% crossing, and on-time D changes in
 both directions. Its post script `benches/rdff1_behaviour.tcl` reduces the raw measures
 to the figures below. The layout is the compact painter's (38.64 um wide, 70.8 fF of
-wiring in all). The first painter's layout was 80.96 um wide with 136 fF of wiring, 9.7 fF
+wiring in all) as it stood at commit 66ae8aa. Since chain ends at breaks take 0.04 um
+along x, the painter draws the cell 38.18 um wide with 71.1 fF of wiring; CI's spec check
+judges that layout, and its figures are not restated here. The first painter's layout was 80.96 um wide with 136 fF of wiring, 9.7 fF
 of it on cd1 and 7.6 fF on ckd, and failed all three rows at ss.
 
 ## 1. Figures

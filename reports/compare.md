@@ -103,4 +103,6 @@ their drains switch, which a Liberty pin capacitance leaves out.
 
 knurl_rdff_1's area of 105.10 um2 from its LEF's SIZE (38.64 x 2.72 um) equals signoff's
 figure `knurl_rdff_1.area_um2` (105.1008) in CI's run on a clean clone of commit 486ea30,
-whose layout is the one measured here.
+whose layout is the one measured here. The layout painted since chain ends at breaks
+take 0.04 um along x is 38.18 um wide (103.85 um2), and this comparison was not run on
+it.

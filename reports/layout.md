@@ -15,10 +15,10 @@ width is counted for it.
 
 | figure | compact layout | first layout | least width counted | sky130_fd_sc_hd__dfxtp_1 |
 |---|---|---|---|---|
-| width | 38.64 um (84 sites) | 80.96 um (176 sites) | 27.40 um (60 sites) | 7.36 um (16 sites) |
-| area | 105.10 um2 | 220.21 um2 | 74.53 um2 | 20.02 um2 |
-| wiring capacitance (`knurl_rdff_1.wiring_fF`) | 70.8 fF | 136.3 fF | | |
-| met2 shapes | 127 | 159 | | |
+| width | 38.18 um (83 sites) | 80.96 um (176 sites) | 27.60 um (60 sites) | 7.36 um (16 sites) |
+| area | 103.85 um2 | 220.21 um2 | 75.07 um2 | 20.02 um2 |
+| wiring capacitance (`knurl_rdff_1.wiring_fF`) | 71.1 fF | 136.3 fF | | |
+| met2 shapes | 151 | 159 | | |
 | met3 shapes | 0 | 74 | | |
 
 The compact layout's area and wiring capacitance are the figures of `signoff run
@@ -46,7 +46,9 @@ alone. The order in the repository places 52 columns.
 Every node contact stands 0.34 um from its gate's centre (li.1 and li.3), so that li1
 can run up the contact's column and the gate's column side by side. A node contact has
 one licon, and a second one where the narrower finger beside a p contact is 0.76 um or
-wider. Every gate has its poly contact at y 1.16 um, in the gap between the rows, under
+wider. A chain's end at a break has 0.04 um of diffusion past its contact along x where
+the contact has 0.06 um above and below (licon.5a, licon.5c), which every n contact has
+and a p contact from W 0.44 um; elsewhere it has 0.06 um. Every gate has its poly contact at y 1.16 um, in the gap between the rows, under
 a full-width NPC band.
 
 `knurl/route.py` routes the nets on a grid of the columns' x, with points added so that
@@ -63,16 +65,17 @@ that are narrower than the spacing are filled, since Magic reads them as notches
 nets stay off met2, since Magic would write any met2 of a port net into its LEF pin.
 
 knurl_rdff_1 has 27 nets to route, with 114 terminals. The first net order converged
-after 227 passes in the paint of this report's commit. Convergence is the router's
+after 389 of its 400 passes in the paint of this report's commit. Convergence is the router's
 weak point. Earlier schedules, with the price rising 20 to 50 percent a pass, routed
 the cell in one paint and failed in the next after a change of a few nanometres in the
 grid, so a sizing of the bounds run can still fail to route (section 4).
 
 ## 4. Against the count and the bar
 
-The row-cell bar is 59 sites (27.14 um), and the count, for the tightest rows, is 27.40
-um (60 sites) since the count charges lvtn.9 beside the hvt lines that hide breaks
-(`reports/width.md`). The compact layout is 11.2 um wider than the count. Most of that
+The row-cell bar is 59 sites (27.14 um), and the count, for the tightest rows, is 27.60
+um (60 sites), with lvtn.9 beside the hvt lines that hide breaks and the steps in
+threshold at VGND, en and e1 (`reports/width.md`). The compact layout is 10.6 um wider
+than the count. Most of that
 is the routing column beside each gate: a contact 0.34 um from its gate's centre where
 the count has 0.215 um adds 0.25 um at every contacted node and at every end of a
 diffusion chain.
@@ -80,11 +83,13 @@ The layout therefore still fails LU.2 and LU.3 and the bar, which stay open in
 `signoff/pending` (`plan:painter:width_bar`).
 
 The bounds run (`tests/paint_bounds.tcl`) paints the cell at the six sizings of its
-bounds from the same column order. In the run on this report's working tree all six
-routed, three with the first net order, two with the second and one with the third
-(after 110 to 335 passes), and each passed `signoff run --only drc,lvs` but for LU.2 and
-LU.3. Every sizing draws 38.64 um, since the widest finger of each row sets no column's
-pitch.
+bounds from the same column order. In the run on this report's working tree five
+routed, three with the first net order and two with the second (after 175 to 339
+passes), and each passed `signoff run --only drc,lvs` but for LU.2 and LU.3. The
+all-maximum sizing did not route in any of the three orders, and stands as a listed
+miss in `signoff/pending`. It routed with the first order before a chain end at a break
+took 0.04 um along x (section 3). Every sizing that routed draws 38.18 um, since the
+widest finger of each row sets no column's pitch.
 
 A second gate-contact height does not fit the template. Two poly contacts one above the
 other need 0.19 um from the n row (licon.14), two licons of 0.17 um in pads 0.05 um

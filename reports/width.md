@@ -5,17 +5,17 @@ most 59 sites (27.14 um) wide. The committed sizing dict counts 60 sites before 
 routing, one over the bar. This study shows where the counted width goes, counts each
 candidate that could make room, and adopts a dict that counts 53 sites for drive 1 and
 54 sites with drive 2's Q driver. The adopted dict is
-`cells/knurl_rdff_1/next/knurl_rdff_1.dict.tcl`. No layout is drawn from it yet. The count
-does not yet charge the spacing between gates of different threshold within one
-diffusion (lvtn.3a and lvtn.3b), and the third review of the adopted dict estimates that
-it adds about one site to each drive (section 5).
+`cells/knurl_rdff_1/next/knurl_rdff_1.dict.tcl`. No layout is drawn from it yet. Every
+form that the count credits is drawn by the compact painter in the case cell
+`knurl_forms` (section 6).
 
 ## 1. Where the width goes
 
 The least-width count (`knurl::place::least_width`, printed by `bin/knurl width` and
 `bin/knurl count`) adds up every gate line's poly pad and the spaces between pads, the
 cell's two ends, each diffusion break that no line without a gate in that row can hide,
-and each threshold window. A gate net takes as many lines as the larger of its p and n
+each threshold window, and what neighbouring fingers of one diffusion need past their
+pads. Each part is a lower bound for the forms that the compact painter draws. A gate net takes as many lines as the larger of its p and n
 finger counts, and a pfet_01v8_hvt takes a line of its own where no nfet_01v8 of its net
 is left to share it. The parts of both dicts are given below.
 
@@ -26,11 +26,12 @@ is left to share it. The parts of both dicts are given below.
 | long gates past their pads | 2.46 um (det_ck_n L 2.0, kp_p L 1.0) | 0.73 um (det_ck_n L 1.0) |
 | spaces at 0.21 um (poly.2) | 9.45 um | 9.87 um |
 | ends | 0.72 um | 0.72 um |
-| breaks at 0.51 um | 4, 2.04 um | 0 |
+| breaks at 0.47 um | 4, 1.88 um | 0 |
 | threshold windows at 0.103 um | 3, 0.31 um | 0 |
-| total | 27.40 um (60 sites) | 24.28 um (53 sites) |
-| with drive 2's Q driver | 27.78 um (61 sites) | 24.76 um (54 sites) |
-| at every device's largest bounds | 27.40 um (60 sites) | 24.28 um (53 sites) |
+| neighbours past their pads | 0.36 um (VGND, en, e1) | 0.055 um (en) |
+| total | 27.60 um (60 sites) | 24.34 um (53 sites) |
+| with drive 2's Q driver | 27.91 um (61 sites) | 24.82 um (54 sites) |
+| at every device's largest bounds | 27.60 um (60 sites) | 24.38 um (53 sites) |
 
 Breaks come from the n row. Its graph of nets joined by fingers has 18 odd-degree nets
 in the committed dict, so its fingers need 9 chains and 8 breaks, and only 4 lines have
@@ -46,6 +47,27 @@ six flanks, and only cd1, ckd and ps offer one, so three windows are charged. In
 adopted dict pre_p and the keeper's four pfet_01v8 hide five of the n row's seven breaks
 and need no flank. err_p and nsb_p hide the other two, flanked by the chain ends at
 cd1, ckd, ps and fn.
+
+A chain's end at a break is drawn with 0.04 um of diffusion past its contact along x
+(licon.5a), where the contact has 0.06 um of diffusion above and below it (licon.5c).
+Every n contact of the template has that, and a p contact has it from W 0.44 um. Two
+such ends stand 0.80 um apart, gate edge to gate edge, so a break fits beside one line
+with no gate in that row, and an unhidden break costs 0.80 + 0.15 - 0.48 = 0.47 um. A
+chain end that needs 0.06 um adds 0.02 um, of which a hidden break absorbs the first
+0.01. In the adopted dict the p row's ends at W 0.42 add 0.02 um, and the count takes
+the larger row.
+
+Fingers that share a node stand apart, gate edge to gate edge, by 0.28 um over a
+contact (0.21 um without), 0.325 um where their widths differ (poly.7 and poly.4),
+0.415 um where their thresholds differ (lvtn.3b) and 0.74 um between lvt and hvt
+(lvtn.9). Between gates of L 0.15 only the threshold step exceeds the pad pitch of
+0.48 um, by 0.085 um, while beside a long gate each of the three can. The count pairs
+the fingers at each node at the least cost, leaving one to end a chain at an odd node,
+and lets a spare line with no gate in that row take a step's place. In the committed
+dict det_ck_n (svt, L 2.0) steps in threshold beside cmp_ck_n at en and det_ps_n at e1
+(0.145 um each) and VGND's odd counts of svt and lvt fingers leave one step (0.070 um),
+in all 0.36 um. In the adopted dict det_ck_n is an nfet_01v8_lvt, so only its step in
+width beside cmp_ck_n (W 0.51) at en remains, 0.055 um.
 
 The lines of each function are listed below. They follow from the lines by gate net that
 `bin/knurl count` prints.
@@ -77,9 +99,9 @@ LEF and their device counts the transistors of the kit's CDL.
 | sky130_fd_sc_hd__dfxtp_1 | 24 | 7.36 um | 16 | 0.307 um |
 | sky130_fd_sc_hd__dfxtp_2 | 24 | 7.82 um | 17 | 0.326 um |
 | sky130_fd_sc_hd__sdfbbp_1 | 48 | 14.26 um | 31 | 0.297 um |
-| knurl_rdff_1, committed dict, counted | 73 (77 fingers) | 27.40 um | 60 | 0.375 um |
-| knurl_rdff_1, adopted dict, counted | 76 (78 fingers) | 24.28 um | 53 | 0.319 um |
-| knurl_rdff_1, compact layout drawn | 73 (77 fingers) | 38.64 um | 84 | 0.529 um |
+| knurl_rdff_1, committed dict, counted | 73 (77 fingers) | 27.60 um | 60 | 0.378 um |
+| knurl_rdff_1, adopted dict, counted | 76 (78 fingers) | 24.34 um | 53 | 0.320 um |
+| knurl_rdff_1, compact layout drawn | 73 (77 fingers) | 38.18 um | 83 | 0.523 um |
 
 The kit's widths include their routing, and knurl's counts do not. The kit places gate
 contacts at several heights and turns poly between the rows, which knurl's template does
@@ -103,19 +125,19 @@ count's present rule.
 
 | candidate | patch | count alone | objective at tt | rows missed on the screening netlist |
 |---|---|---|---|---|
-| committed dict | | 27.40 um (60) | 489.2 ps | err_late, restore at tt and ss |
-| skewed inverters in two fingers | `skew_nf2` | 26.82 um (59) | 457.9 ps | err_late, restore; shadow_captured 7 at ss |
-| shadow feedback with shf_n next to sh | `shadow_fb_order` | 27.30 um (60) | 489.1 ps | err_late, restore; shadow_captured 7 at tt and ss |
-| shadow input stacks with D next to sh (S21) | `shadow_d_order` | 27.40 um (60) | 490.8 ps | none |
-| det_ck_n at L 1.0 | `det_l1` | 26.40 um (58) | 489.4 ps | err_late, restore; err_ontime 0.94 at ss; shadow_captured 7 |
-| det_ck_n at L 0.75 | `det_l075` | 26.15 um (57) | | in a set: err_ontime 0.27 at ss |
-| det_ck_n at L 0.5, 0.3, 0.27 | `det_l05`, `det_l03`, `det_l027` | 25.90 to 25.70 um (57, 56) | | in a set: err_late, err_ontime, restore, keeper_run |
-| detector data nfets at L 0.25 | `det_side_l025` | 27.40 um (60) | | in a set with det_ck_n at L 0.75: none |
-| kp_p at L 0.8, 0.7 | `kp_l08`, `kp_l07` | 27.20, 27.10 um (60, 59) | | screened only in sets with det_ck_n at L 0.3 and 0.5 |
-| kp_p at L 0.5 | `kp_l05` | 26.90 um (59) | | in a set: det_margin_lo and _hi at ss |
-| keeper as four series pfet_01v8_hvt of L 0.25 | `kp_stack4` | 27.20 um (60), 9 windows | 489.2 ps | err_late, restore |
-| comparator fed from s, sbb removed | `cmp_from_s` | 26.82 um (59) | 499.8 ps | err_late, restore; det_margin_lo down to 49.7 mV at tt |
-| the adopted dict | next dict | 24.28 um (53) | 459.4 ps | none |
+| committed dict | | 27.60 um (60) | 489.2 ps | err_late, restore at tt and ss |
+| skewed inverters in two fingers | `skew_nf2` | 26.95 um (59) | 457.9 ps | err_late, restore; shadow_captured 7 at ss |
+| shadow feedback with shf_n next to sh | `shadow_fb_order` | 27.43 um (60) | 489.1 ps | err_late, restore; shadow_captured 7 at tt and ss |
+| shadow input stacks with D next to sh (S21) | `shadow_d_order` | 27.61 um (61) | 490.8 ps | none |
+| det_ck_n at L 1.0 | `det_l1` | 26.60 um (58) | 489.4 ps | err_late, restore; err_ontime 0.94 at ss; shadow_captured 7 |
+| det_ck_n at L 0.75 | `det_l075` | 26.35 um (58) | | in a set: err_ontime 0.27 at ss |
+| det_ck_n at L 0.5, 0.3, 0.27 | `det_l05`, `det_l03`, `det_l027` | 26.10 to 25.87 um (57) | | in a set: err_late, err_ontime, restore, keeper_run |
+| detector data nfets at L 0.25 | `det_side_l025` | 27.65 um (61) | | in a set with det_ck_n at L 0.75: none |
+| kp_p at L 0.8, 0.7 | `kp_l08`, `kp_l07` | 27.40, 27.30 um (60) | | screened only in sets with det_ck_n at L 0.3 and 0.5 |
+| kp_p at L 0.5 | `kp_l05` | 27.10 um (59) | | in a set: det_margin_lo and _hi at ss |
+| keeper as four series pfet_01v8_hvt of L 0.25 | `kp_stack4` | 27.52 um (60), 9 windows | 489.2 ps | err_late, restore |
+| comparator fed from s, sbb removed | `cmp_from_s` | 26.95 um (59) | 499.8 ps | err_late, restore; det_margin_lo down to 49.7 mV at tt |
+| the adopted dict | next dict | 24.34 um (53) | 459.4 ps | none |
 
 The sets were screened as follows, each with `skew_nf2`, `shadow_fb_order` and
 `shadow_d_order`. These screens ran with an earlier p stack of `shadow_d_order` (VPWR,
@@ -124,14 +146,14 @@ case S21 (VPWR, cd1, RESTORE, D, sh).
 
 | set | count, drive 1 | count, drive 2 | rows missed |
 |---|---|---|---|
-| `det_l1`, `kp_l05`, `cmp_from_s` | 24.33 um (53) | 24.40 um (54) | det_margin_hi at tt (-122 mV) and both margins at ss |
-| `det_l075`, `kp_l05` | 24.66 um (54) | 25.04 um (55) | both margins at ss (no detection band) |
-| `det_l05`, `kp_l07` | 24.61 um (54) | 24.99 um (55) | err_late, err_ontime, restore, keeper_run |
-| `det_l03`, `kp_l08` | 24.51 um (54) | 24.89 um (55) | err_late, err_ontime, restore, keeper_run |
-| `det_l027` | 24.68 um (54) | 25.06 um (55) | err_late, err_ontime, restore, keeper_run |
-| `det_l075`, `kp_stack4` | 24.96 um (55) | 25.34 um (56) | err_ontime 0.27 at ss |
-| `det_l075`, `kp_stack4`, `det_side_l025` | 24.96 um (55) | 25.34 um (56) | none (err_ontime 0.050 at ss) |
-| `det_l1`, `kp_stack4` | 25.21 um (55) | 25.59 um (56) | none (err_ontime 0.032 at ss) |
+| `det_l1`, `kp_l05`, `cmp_from_s` | 24.50 um (54) | 24.69 um (54) | det_margin_hi at tt (-122 mV) and both margins at ss |
+| `det_l075`, `kp_l05` | 24.91 um (55) | 25.21 um (55) | both margins at ss (no detection band) |
+| `det_l05`, `kp_l07` | 24.86 um (55) | 25.16 um (55) | err_late, err_ontime, restore, keeper_run |
+| `det_l03`, `kp_l08` | 24.76 um (54) | 25.06 um (55) | err_late, err_ontime, restore, keeper_run |
+| `det_l027` | 24.93 um (55) | 25.23 um (55) | err_late, err_ontime, restore, keeper_run |
+| `det_l075`, `kp_stack4` | 25.33 um (56) | 25.62 um (56) | err_ontime 0.27 at ss |
+| `det_l075`, `kp_stack4`, `det_side_l025` | 25.38 um (56) | 25.68 um (56) | none (err_ontime 0.050 at ss) |
+| `det_l1`, `kp_stack4` | 25.58 um (56) | 25.88 um (57) | none (err_ontime 0.032 at ss) |
 
 The detector stack and the keeper bound each other. det_ck_n at L 0.5 or shorter let a
 normal transition of s latch a false ERROR, and at L 0.75 on-time ERROR reached 0.27 of
@@ -145,15 +167,18 @@ the shorter keeper the ambiguous band's high edge moved from 870 to 1051 mV.
 The set of `det_l1` and `kp_stack4` was adopted first and counted 53 sites by the
 count's first rule, which let any line with no n gate hide a break. Two reviews of it
 (design review cases H1 to H17) found that an hvt line hiding a break needs flanks that
-the dict could not give, so it counted 55 sites by the present rule, and that det_ck_n
+the dict could not give, so it counts 56 sites by the present rule, and that det_ck_n
 at L 1.0 raised on-time ERROR to 0.137 of VDD at ss once e1 and e2 carried 0.5 fF more.
-The adopted dict therefore differs from that set in four ways. The keeper's four pfets
+The adopted dict therefore differs from that set in five ways. The keeper's four pfets
 are pfet_01v8, which need no flank, and shf_r_n is an nfet_01v8, which ends a chain at
 fn beside an hvt line. det_ps_n and det_nsb_n have L 0.25, which their pads hold at no
 width. The detector's three nfets are held at W 0.42 um, and the shadow input pfets
 start at W 0.84 um, since the detector at its widest and the shadow latch at its
-narrowest failed locked rows. det_ck_n at L 1.25 (`next_det_l125` on the adopted dict)
-would count 24.53 um, 54 sites.
+narrowest failed locked rows. det_ck_n is an nfet_01v8_lvt, so that it steps in
+threshold neither at en nor at e1. As an nfet_01v8 it counted 24.62 um (54 sites) and
+25.10 um (55 sites) with drive 2, one site over each target, once the count charged
+the steps. det_ck_n at L 1.25 (`next_det_l125` on the adopted dict) would count 24.59
+um, 54 sites.
 
 Two forms were not counted, since the painter draws neither and the adopted dict does
 not need them. A pad staggered above or below the gap, where the other row's finger is
@@ -183,23 +208,24 @@ report's commit.
 | row | limit | committed tt | committed ss | adopted tt | adopted ss |
 |---|---|---|---|---|---|
 | rdff1_det_margin_lo | >= 0 mV | 93.0 | 126.9 | 78.0 | 111.9 |
-| rdff1_det_margin_hi | >= 0 mV | 95.9 | 75.2 | 69.0 | 52.8 |
+| rdff1_det_margin_hi | >= 0 mV | 95.9 | 75.2 | 69.2 | 53.0 |
 | rdff1_shadow_captured | >= 8 | 8 | 8 | 8 | 8 |
 | rdff1_keeper_hold | >= 1000 us, ss only | | 1200 |  | 1200 |
 | rdff1_keeper_run | >= 200, ss only | | 200 |  | 200 |
 | rdff1_err_late | >= 0.9 | -0.005 | -0.006 | 0.999 | 0.999 |
-| rdff1_err_ontime | <= 0.1 | 0.017 | 0.016 | 0.006 | 0.006 |
+| rdff1_err_ontime | <= 0.1 | 0.017 | 0.016 | 0.005 | 0.006 |
 | rdff1_restore | >= 1 | 0 | 0 | 1 | 1 |
-| objective, ps (no row) | | 489.2 | 717.2 | 459.4 | 676.4 |
+| objective, ps (no row) | | 489.2 | 717.2 | 459.4 | 676.5 |
 
 The keeper's inner nodes kp1 to kp3 and the detector's e1 and e2 are inner series nodes
 in this netlist. A layout that stands the keeper's fingers apart, to hide the n row's
 breaks as the count assumes, contacts and wires kp1 to kp3. The first adopted set
 screened with those three nodes given contacted ends (a scratch patch that names them
 as probes) met every row, with err_ontime 0.024 at ss. With e1 and e2 given contacted
-ends and 0.5 fF and 1.0 fF more each, on-time ERROR at ss is 0.006 and 0.009 of VDD on
-the adopted dict. With the keeper of four pfet_01v8_hvt it was 0.032 and 0.054 with the
-detector's data nfets at L 0.25, and 0.137 and a latched ERROR at L 0.15. These runs
+ends and 0.5 fF and 1.0 fF more each, on-time ERROR at ss is 0.020 and 0.031 of VDD on
+the adopted dict, where it was 0.006 and 0.009 with det_ck_n as an nfet_01v8. With the
+keeper of four pfet_01v8_hvt it was 0.032 and 0.054 with the detector's data nfets at
+L 0.25, and 0.137 and a latched ERROR at L 0.15. These runs
 are the review's deck script on the screening netlists, a run outside the repository.
 
 ## 5. The adopted dict
@@ -208,11 +234,13 @@ The adopted dict changes the committed one as follows. The skewed inverters have
 fingers each, which saves a line on s and makes ns an even node of the n row. The shadow
 latch's feedback nfet shf_n stands next to sh, which makes sh even. The shadow latch's
 input stacks have D next to sh, with cd1_p at W 0.865 um and L 0.25 um and ckd_n at W
-0.51 um, as review case S21 proposed. det_ck_n has L 1.0 um and the detector's data
-nfets L 0.25 um. The keeper is four pfet_01v8 of L 0.25 um in series, and shf_r_n is an
-nfet_01v8. The detector's nfets are held at W 0.42 um, the shadow input pfets start at
-W 0.84 um and the keeper's pfets stop at W 0.5 um. Reviewers who had not worked on the
-change read it three times, and their cases are in `doc/design_review.rst` (H1 to H23).
+0.51 um, as review case S21 proposed. det_ck_n is an nfet_01v8_lvt of L 1.0 um and the
+detector's data nfets have L 0.25 um. The keeper is four pfet_01v8 of L 0.25 um in
+series, and shf_r_n is an nfet_01v8. The detector's nfets are held at W 0.42 um, the
+shadow input pfets start at W 0.84 um, the keeper's pfets stop at W 0.5 um and the
+pfet_01v8_hvt devices at W 0.67 um (section 6). Reviewers who had not worked on the
+change read it four times, and their cases are in `doc/design_review.rst` (H1 to H23,
+R5-1 to R5-10).
 
 The adopted dict meets every locked row at tt and ss on the screening netlist, at its
 own sizes, at every device's smallest and largest bounds, and at its smallest bounds
@@ -222,29 +250,29 @@ the dict and of the dicts that `knurl::dict::at_bounds` writes from it.
 
 | sizing | det_margin_lo, mV | det_margin_hi, mV | err_ontime | objective at tt |
 |---|---|---|---|---|
-| own sizes | 78.0 | 52.8 | 0.006 | 459.4 ps |
-| smallest bounds | 42.2 | 47.8 | 0.007 | 614.0 ps |
-| largest bounds | 65.0 | 28.4 | 0.005 | 496.6 ps |
-| smallest bounds, keeper at its largest | 42.2 | 46.5 | 0.007 | 614.0 ps |
+| own sizes | 78.0 | 53.0 | 0.006 | 459.4 ps |
+| smallest bounds | 42.2 | 47.9 | 0.007 | 612.9 ps |
+| largest bounds | 73.0 | 28.6 | 0.005 | 488.5 ps |
+| smallest bounds, keeper at its largest | 42.2 | 46.7 | 0.007 | 612.9 ps |
 
-The thinnest is det_margin_hi at the largest bounds at ss, 28.4 mV, where it was 18.7
-mV before the keeper's bound stopped at 0.5 um. The shadow's hold
-after CLK falls, the short-path budget of knurl_dly_1, is 248 ps at ss in both
-directions, against 244 ps for the committed dict.
+The thinnest is det_margin_hi at the largest bounds at ss, 28.6 mV. The shadow's hold
+after CLK falls, the short-path budget of knurl_dly_1, is 244 ps at ss in both
+directions at the own sizes, as for the committed dict. The count is 24.34 um (53
+sites) at the own sizes, 24.35 um (53) at the smallest bounds and 24.38 um (53) at the
+largest.
 
-The count of 53 and 54 sites leaves out lvtn.3a and lvtn.3b, the 0.36 and 0.415 um
-that the placer keeps between gates of different threshold in one diffusion. det_ck_n,
-an nfet_01v8, shares en with cmp_ck_n and e1 with det_ps_n, both lvt, and the third
-review placed such a case 0.135 and 0.195 um wider. The adopted dict would then count
-about 24.61 um (54 sites) and 25.09 um (55 sites) with drive 2, one site over each
-target, so the headroom stands only as far as the count goes, and the count's next
-rule is open in `signoff/pending` (`plan:count:threshold_steps`).
+det_ck_n as an nfet_01v8_lvt carries about 14% more current than as an nfet_01v8, and
+the fourth review found that en dips lower in running cycles at ss at every screened
+sizing. At one in-bounds mix en came within about 38 mV of ERROR's trip point and
+on-time ERROR was 0.029 of VDD. Every locked row is met there, but none reads the dip,
+so a check of it is open in `signoff/pending` (`plan:check:en_run_margin`).
 
-Today's painter cannot draw the adopted dict. In a trial on a copy of the tree with the
-first adopted set, `bin/knurl place` put it in 56 columns at 38.18 um with contacts 0.34
+Today's painter cannot draw the adopted dict. In a trial on a copy of the tree with an
+earlier adopted set, `bin/knurl place` put it in 56 columns at 38.18 um with contacts 0.34
 um from their gates, and the router failed on that order in all three of its tries of
 400 passes. The committed layout therefore stays the compact one of the committed dict,
-and the adopted dict stands beside it as the cell's next dict. The next layout needs a
+now 38.18 um wide since its chain ends at breaks take 0.04 um, and the adopted dict
+stands beside it as the cell's next dict. The next layout needs a
 router that reaches the count at the count's contact offset, and a placer that keeps
 each series stack as one chain and stands each line that hides a break alone between
 two n chains, with err_p and nsb_p beside the chain ends at cd1, ckd, ps and fn.
@@ -253,6 +281,40 @@ The three fault patches are re-derived for the adopted dict in `tests/faults/nex
 On the screening netlist each misses the row that it must fail at every corner where the
 row runs. The exchanged skewed inverters give margins of -1800 mV at tt and -1600 mV at
 ss (no detection band), the removed keeper gives keeper_cycles 0 at ss, and the shadow
-latch on the wrong phase gives shadow_captured 0 at tt and ss. The keeper's clock-stopped row still passes without the keeper
+latch on the wrong phase gives shadow_captured 0 at tt and ss. The exchanged skewed
+inverters give ns_p fingers of 0.67 um, the top of its bounds, in place of ps_p's 0.865
+um. The keeper's clock-stopped row still passes without the keeper
 (1200 us), as design review finding 11 found for the committed dict, so the running row
 stays its guard.
+
+## 6. Forms in the case cell
+
+Each form that the count credits is drawn by the compact painter in the case cell
+`knurl_forms` (`tests/cases/cells/knurl_forms`), from its sizing dict and a column order
+written for its forms. `tests/paint_bounds.tcl` paints it as given and at every
+device's smallest and largest bounds, and runs signoff's drawn checks on each paint.
+Signoff's routed check has no block yet, as for knurl_rdff_1. The forms are listed
+below, left to right.
+
+| fingers | form |
+|---|---|
+| N1, N2 | an nfet_01v8_lvt and an nfet_01v8 in series over an uncontacted node, a step in threshold |
+| P2, P3 | a pfet_01v8 and a pfet_01v8_hvt sharing VPWR, a step in threshold |
+| P3's line | an n break hidden by a pfet_01v8_hvt line, flanked by the nfet_01v8 chain ends of N2 and N4, with n ends of 0.04 um |
+| N4, N5 | an nfet_01v8 and an nfet_01v8_lvt of L 1.0 sharing VGND, a step in threshold beside a long gate |
+| N5, N6 | L 1.0 at W 0.42 beside W 0.51 over the contacted Q, a step in width beside a long gate |
+| N4's and N7's lines | p breaks hidden by nfet lines, with p ends of W 0.42 (0.06 um) at the smallest bounds, W 0.44 and 0.42 as given, and 0.865 at the largest |
+| N7, N8 | an L 0.25 gate in a pad's width beside an L 0.15 gate over the contacted R |
+
+The painter stands node contacts 0.34 um from their gates, where the count has 0.215
+um, so the case cell shows each form's shapes at the painter's offset. At first the
+case cell let P3 reach W 0.865 um, and its largest sizing failed signoff's abutment on
+hvtp.2: the kit's cells in the row above draw their hvtp to their edge, and an hvt
+pfet wider than 0.67 um brings its own within 0.38 um of it. Runs on a copy of the tree
+passed at W 0.67 and failed at 0.68. The case cell's and the adopted dict's
+pfet_01v8_hvt devices therefore stop at W 0.67 um. The committed dict's reach 0.865
+um, which its bounds run, judged by drc and lvs alone, does not see; that is open in
+`signoff/pending` (`plan:bounds:hvt_abutment`).
+
+In the bounds run on this report's working tree the case cell passed signoff's drawn
+checks at all three sizings, 6.90 um wide.
