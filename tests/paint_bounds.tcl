@@ -198,7 +198,14 @@ foreach {variable default} {TCLSH tclsh SIGNOFF signoff} {
 set cells {}
 set case_cells {}
 if {$argv ne ""} {
-    foreach cell $argv { lappend cells $cell [file join $root cells $cell] }
+    foreach cell $argv {
+        set case_dir [file join $root tests cases cells $cell]
+        if {[file isdirectory $case_dir]} {
+            lappend case_cells $cell $case_dir
+        } else {
+            lappend cells $cell [file join $root cells $cell]
+        }
+    }
 } else {
     foreach f [lsort [glob -nocomplain [file join $root cells * *.columns.tcl]]] {
         lappend cells [file rootname [file rootname [file tail $f]]] [file dirname $f]

@@ -305,6 +305,7 @@ below, left to right.
 | N5, N6 | L 1.0 at W 0.42 beside W 0.51 over the contacted Q, a step in width beside a long gate |
 | N4's and N7's lines | p breaks hidden by nfet lines, with p ends of W 0.42 (0.06 um) at the smallest bounds, W 0.44 and 0.42 as given, and 0.865 at the largest |
 | N7, N8 | an L 0.25 gate in a pad's width beside an L 0.15 gate over the contacted R |
+| P9's line | an n break hidden by a pfet_01v8 line of L 0.25, as each of the keeper's, between nfet_01v8_lvt chain ends |
 
 The painter stands node contacts 0.34 um from their gates, where the count has 0.215
 um, so the case cell shows each form's shapes at the painter's offset. At first the
@@ -317,4 +318,4 @@ um, which its bounds run, judged by drc and lvs alone, does not see; that is ope
 `signoff/pending` (`plan:bounds:hvt_abutment`).
 
 In the bounds run on this report's working tree the case cell passed signoff's drawn
-checks at all three sizings, 6.90 um wide.
+checks at all three sizings, 8.28 um wide.
