@@ -867,7 +867,7 @@ repository. Its cases follow.
 
 To close case H20 the count gained a rule for neighbours that share a node, and in
 finding its parts the project probed the count against the placer's geometry. The
-cases N1 to N6 come from those probes and from the runs that followed. One reviewer
+cases N1 to N7 come from those probes and from the runs that followed. One reviewer
 who had not worked on the change then read it (commit 20c1aed), comparing the count
 with the geometry of every column order of small cells and of 1800 random ones,
 running Magic's full rules on the painter's shapes, model sweeps and two screens. The
@@ -945,6 +945,17 @@ reviewer's cases take the prefix R5.
      - ``bin/knurl screen`` of each: margins of -1800 mV at tt and -1600 mV at ss,
        keeper_cycles 0 at ss, shadow_captured 0 at tt and ss.
      - open with the next layout, ``plan:faults:next_dict``
+   * - N7
+     - The committed cell repainted with chain ends of 0.04 um routes differently, and
+       its extraction misses rdff1_restore at ss: in twelve of sixteen scenarios rising
+       Q reaches only 1.393 to 1.396 V (0.87 of VDD) after the recovery edge. The
+       38.64 um routing met the row; the margin was already listed as resting on the
+       routing.
+     - high
+     - None for the committed layout, which the adopted dict's layout replaces. The
+       adopted dict meets the row at tt and ss on the screening netlist.
+     - ``signoff run --only spec`` on the tree of commit 9a831e7; CI's spec check.
+     - open, ``knurl:spec:rdff1_restore`` and ``plan:check:restore_margin_ss``
    * - R5-1
      - Breaks and windows are added in full beside the larger row's neighbours, though
        they can widen the same gap. A cell with an exposed n break under an lvt pfet

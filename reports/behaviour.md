@@ -49,7 +49,11 @@ which differed only in the router's grid by a few nanometres, failed it at ss in
 scenario: after the recovery edge Q reached only 1.299 V (0.81 of VDD) rising and 0.152 V
 falling within the bench's window, while the other two rows passed there (err_late_frac
 0.991, err_ontime_frac 0.014). The margin is not measured yet, and the row depends on
-the routing until it is (`signoff/pending`, `plan:check:restore_margin_ss`).
+the routing until it is (`signoff/pending`, `plan:check:restore_margin_ss`). The layout
+painted since chain ends at breaks take 0.04 um along x (38.18 um) misses it at ss in
+twelve of the sixteen scenarios, rising Q reaching 1.393 to 1.396 V (0.87 of VDD), in
+`signoff run signoff/knurl.toml --only spec` of 2026-12-21 on the tree of commit
+9a831e7; at tt every scenario restored (`knurl:spec:rdff1_restore`).
 
 ## 3. Second simulation
 
