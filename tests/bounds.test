@@ -97,6 +97,10 @@ test bounds-verdict-12 {killed run: fail} -body {
 test bounds-case-1 {paint failed: fail with its last line, signoff unread} -body {
     case_verdict {1 "magic: no such layer\n"} {}
 } -result {fail {paint exit 1: magic: no such layer}}
+test bounds-case-3 {paint failed in Magic: bin/knurl's own line, not the trace after it} -body {
+    set output "wrote c.cdl\nknurl paint: knurl paint c: Magic did not finish (log x.log)\nknurl paint c: knurl::compact: the router failed: no try routes the cell\n    while executing\n\"route \$W\""
+    case_verdict [list 1 $output] {}
+} -result {fail {paint exit 1: knurl paint c: knurl::compact: the router failed: no try routes the cell}}
 test bounds-case-2 {paint and signoff passed: pass} -body {
     lindex [case_verdict {0 "painted c\n"} [list 0 [run_output "SIGNOFF PASS c-min: 2 passed"]]] 0
 } -result pass

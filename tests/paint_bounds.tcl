@@ -155,11 +155,17 @@ proc signoff_verdict {status output} {
 proc case_verdict {paint signoff} {
     lassign $paint status output
     if {$status ne "0"} {
-        set line [last_line $output]
-        if {$line eq ""} { set line "no output" }
-        return [list fail "paint exit $status: $line"]
+        return [list fail "paint exit $status: [paint_reason $output]"]
     }
     return [signoff_verdict {*}$signoff]
+}
+
+# Why a paint failed: bin/knurl's last line of its own, since a Tcl error's trace
+# follows it, or else the last line
+proc paint_reason {output} {
+    set own [lsearch -all -inline -regexp [split $output \n] {^knurl \S+ \S+: }]
+    set line [expr {$own ne "" ? [lindex $own end] : [last_line $output]}]
+    return [expr {$line eq "" ? "no output" : $line}]
 }
 
 # Pass, miss or fail
