@@ -122,14 +122,13 @@ proc knurl::place::end_encl_um {side w} {
     return [expr {min([lindex $cuts 0], $top) >= $encl_one_um - 1e-9 ? $encl_um : $encl_one_um}]
 }
 
-# Gate edge to gate edge across a break, between chain ends of widths w_a and w_b,
-# or with one enclosure given for both
-proc knurl::place::break_gap_um {side w_a w_b {encl ""}} {
+# Gate edge to gate edge across a break, between chain ends whose diffusion reaches
+# encl_a and encl_b past their contacts
+proc knurl::place::break_gap_um {encl_a encl_b} {
     variable contact_um
     variable licon_um
     variable diff_space_um
-    set sum [expr {$encl eq "" ? [end_encl_um $side $w_a] + [end_encl_um $side $w_b] : 2 * $encl}]
-    return [expr {2 * ($contact_um + $licon_um / 2.0) + $sum + $diff_space_um}]
+    return [expr {2 * ($contact_um + $licon_um / 2.0) + $encl_a + $encl_b + $diff_space_um}]
 }
 
 # Width that one row's chain ends add where their contacts need 0.06 along x. Such
@@ -170,7 +169,7 @@ proc knurl::place::loose_ends_um {table side hidden exposed hiding_pad {doubled 
     set step [expr {$encl_one_um - $encl_um}]
     set costs {}
     for {set j 0} {$j <= 2} {incr j} {
-        lappend costs [expr {max(0.0, [break_gap_um $side 0 0 $encl_um] + $j * $step - $room)}]
+        lappend costs [expr {max(0.0, [break_gap_um $encl_um $encl_um] + $j * $step - $room)}]
     }
     set doubled [expr {min($doubled, $hidden)}]
     set slots [lrepeat [expr {2 + 2 * $doubled}] 0.0]
@@ -333,9 +332,7 @@ proc knurl::place::geometry {table columns inner {column_um 0.0}} {
     variable gap_plain_um
     variable gap_contact_um
     variable gap_vt_um
-    variable gap_vt_diff_um
     variable contact_um
-    variable gap_step_um
     variable grid_um
     set lengths [dict get $table l]
     set widths [dict get $table w]
@@ -369,19 +366,16 @@ proc knurl::place::geometry {table columns inner {column_um 0.0}} {
                 set contacted [expr {!$shared || $left ni $inner}]
                 set extra [expr {[lindex $reach $pid] + [lindex $reach $id] - 2 * $contact_um}]
                 if {!$shared} {
-                    set gap [expr {[break_gap_um $side [lindex $widths $pid] [lindex $widths $id]] + $extra}]
+                    set ends [break_gap_um [end_encl_um $side [lindex $widths $pid]] \
+                                           [end_encl_um $side [lindex $widths $id]]]
+                    set gap [expr {$ends + $extra}]
+                    if {[lindex $vts $pid] ne [lindex $vts $id]} { set gap [expr {max($gap, $gap_vt_um)}] }
                     lappend nodes [list $pright $pcol 1 $side] [list $left $column -1 $side]
-                } elseif {$contacted} {
-                    set gap [expr {$gap_contact_um + $extra}]
-                    lappend nodes [list $left $pcol 0 $side]
                 } else {
-                    set gap $gap_plain_um
-                }
-                if {$shared && [lindex $widths $pid] != [lindex $widths $id]} {
-                    set gap [expr {max($gap, $gap_step_um)}]
-                }
-                if {[lindex $vts $pid] ne [lindex $vts $id]} {
-                    set gap [expr {max($gap, $shared ? $gap_vt_diff_um : $gap_vt_um)}]
+                    set base [expr {$contacted ? $gap_contact_um + $extra : $gap_plain_um}]
+                    set gap [shared_gap_um $base [lindex $vts $pid] [lindex $widths $pid] \
+                                                 [lindex $vts $id] [lindex $widths $id]]
+                    if {$contacted} { lappend nodes [list $left $pcol 0 $side] }
                 }
                 lset need $column [concat [lindex $need $column] [list [list $pcol [expr {($pl + $l) / 2.0 + $gap}]]]]
             }
@@ -471,15 +465,14 @@ proc knurl::place::geometry {table columns inner {column_um 0.0}} {
 
 # --- Neighbours in a row ------------------------------------------------------
 
-# Least gate edge to gate edge across a node that two fingers of one row share. A
-# contact, a step in width and a step in threshold each set their own.
-proc knurl::place::shared_gap_um {vt_a w_a vt_b w_b contacted} {
-    variable gap_plain_um
-    variable gap_contact_um
+# Least gate edge to gate edge across a node that two fingers of one row share, from
+# the gap over the node (`base`): a step in width and a step in threshold each set
+# their own.
+proc knurl::place::shared_gap_um {base vt_a w_a vt_b w_b} {
     variable gap_step_um
     variable gap_vt_diff_um
     variable lvtn_hvtp_um
-    set gap [expr {$contacted ? $gap_contact_um : $gap_plain_um}]
+    set gap $base
     if {$w_a != $w_b} { set gap [expr {max($gap, $gap_step_um)}] }
     if {$vt_a ne $vt_b} {
         set far [expr {[lsort [list $vt_a $vt_b]] eq {hvt lvt}}]
@@ -491,9 +484,11 @@ proc knurl::place::shared_gap_um {vt_a w_a vt_b w_b contacted} {
 # Width that two neighbours of kind {vt l w pad} need past their pads and a poly space
 proc knurl::place::neighbour_um {kind_a kind_b contacted} {
     variable poly_space_um
+    variable gap_plain_um
+    variable gap_contact_um
     lassign $kind_a vt_a l_a w_a pad_a
     lassign $kind_b vt_b l_b w_b pad_b
-    set gap [shared_gap_um $vt_a $w_a $vt_b $w_b $contacted]
+    set gap [shared_gap_um [expr {$contacted ? $gap_contact_um : $gap_plain_um}] $vt_a $w_a $vt_b $w_b]
     set extra [expr {($l_a + $l_b) / 2.0 + $gap - ($pad_a + $pad_b) / 2.0 - $poly_space_um}]
     return [expr {$extra < 1e-9 ? 0.0 : $extra}]
 }
@@ -766,7 +761,8 @@ proc knurl::place::least_width {sizing} {
             set hvt_hiding [expr {min($hvt_alone, max(0, $needed - $plain_hiding))}]
         }
     }
-    set break_um [expr {$breaks * ([break_gap_um n 0 0 $encl_um] + $l_min - $pitch)}]
+    set break_each [expr {[break_gap_um $encl_um $encl_um] + $l_min - $pitch}]
+    set break_um [expr {$breaks * $break_each}]
 
     # Windows: the hvt lines stand together, flanked by lines with no lvt n gate or
     # by a side of the cell; a missing flank costs the spacing of lvtn.9. An hvt line
@@ -800,7 +796,6 @@ proc knurl::place::least_width {sizing} {
     # whose contact needs 0.06 along x widens its break, unless a spare line left
     # over widens the break too. The rows may widen the same gaps, so the wider
     # row's sum is what is counted.
-    set break_each [expr {[break_gap_um n 0 0 $encl_um] + $l_min - $pitch}]
     set neighbour_um 0.0
     set steps {}
     foreach side {n p} {
